@@ -11,13 +11,14 @@
 .param z0    = 60
 .param lstub = 90p     $ shunt stub to vc1, resonates the collector
 .param lline = 60p     $ series line into the next base
+.param wblk  = 8u      $ DC block side, cap_cmim
 
 * Shunt stub
 ls     in    n1    {lstub}
 rs     n1    vc    {2*3.14159265*fq*lstub/qual}
 
 * DC block
-xcblk  in    n2    cap_cmim  w=8u  l=8u
+xcblk  in    n2    cap_cmim  w={wblk}  l={wblk}
 
 * Series line
 cl1    n2    vss   {lline/(z0*z0)/2}

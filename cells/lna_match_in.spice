@@ -13,9 +13,10 @@
 .param lline = 40p     $ series line from the pad side
 .param lbase = 60p     $ base inductor, cancels the input capacitance
 .param lemit = 35p     $ L_E, sets the real part of the input near 50 ohm
+.param wblk  = 12u     $ DC block side, cap_cmim
 
 * DC block
-xcin   rfin  n1    cap_cmim  w=12u  l=12u
+xcin   rfin  n1    cap_cmim  w={wblk}  l={wblk}
 
 * Series line
 cl1    n1    vss   {lline/(z0*z0)/2}

@@ -7,23 +7,23 @@
 * ------------------------------------------------------------------------------
 * Enable inverter
 * ------------------------------------------------------------------------------
-xmpi  enb  en   vdd  vdd  sg13_lv_pmos  w=2u   l=0.13u  ng=1
-+     as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmni  enb  en   vss  vss  sg13_lv_nmos  w=1u   l=0.13u  ng=1
-+     as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmpi  enb  en   vdd  vdd  sg13_lv_pmos  w=2u    l=0.13u  ng=1    $ opens xmps in 3 ns
++     as=0.68p  ad=0.68p  ps=4.68u   pd=4.68u
+xmni  enb  en   vss  vss  sg13_lv_nmos  w=1u    l=0.13u  ng=1    $ closes xmps in 1 ns
++     as=0.34p  ad=0.34p  ps=2.68u   pd=2.68u
 
 * ------------------------------------------------------------------------------
 * Series switch
 * ------------------------------------------------------------------------------
-* Wide, so that it drops under 10 mV at 0.59 mA with 0.9 V of gate drive at
-* slow_cold and the iref headroom stays above 0.15 V.
-xmps  vb   enb  iref vdd  sg13_lv_pmos  w=400u l=0.13u  ng=40
-+     as=68p   ad=68p   ps=488u  pd=488u
+* Drawn at 0.2 um rather than minimum length to avoid drain-induced leakage.
+* At 0.13 um the same switch leaks 1.3 uA at fast_hot and 85 C.
+xmps  vb   enb  iref vdd  sg13_lv_pmos  w=500u  l=0.2u   ng=50   $ under 8 mV at slow_cold
++     as=98p    ad=95p    ps=539.6u  pd=519u
 
 * ------------------------------------------------------------------------------
 * Pull-down
 * ------------------------------------------------------------------------------
-xmnp  vb   enb  vss  vss  sg13_lv_nmos  w=4u   l=0.13u  ng=1
-+     as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmnp  vb   enb  vss  vss  sg13_lv_nmos  w=4u    l=0.13u  ng=1    $ vb below 10 mV in 9 ns
++     as=1.36p  ad=1.36p  ps=8.68u   pd=8.68u
 
 .ends lna_switch

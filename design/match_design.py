@@ -1,0 +1,137 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# match_design.py : first values of the match cells from a cascade model
+# ==============================================================================
+"""Differential evolution over the match cells, on a numpy cascade.
+
+The stages come from design/stage_ports.sp as measured S-parameters, so the
+search runs in seconds.  Its result is the start of tune_match.py, which
+fits the same values on the whole ngspice netlist.
+"""
+
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import differential_evolution
+
+QUAL, Z0_LINE, FQ = 15.0, 60.0, 140e9
+NAMES = ["in.lline", "in.lbase", "in.lemit", "in.wblk",
+         "12.lstub", "12.lline", "12.wblk", "23.lstub", "23.lline", "23.wblk",
+         "out.lstub", "out.lline", "out.wblk"]
+BOUNDS = [(5e-12, 200e-12) if "wblk" not in name else (3e-6, 40e-6) for name in NAMES]
+
+
+def read_ports(path):
+    table = np.loadtxt(path)
+    if table.ndim != 2 or table.shape[1] != 39:
+        raise ValueError(f"{path}: expected 13 complex vectors")
+    frequency = table[:, 0]
+    values = [table[:, 3 * k + 1] + 1j * table[:, 3 * k + 2] for k in range(13)]
+    s3 = np.array(values[:9]).T.reshape(-1, 3, 3)
+    s2 = np.array(values[9:]).T.reshape(-1, 2, 2)
+    return frequency, s3, s2
+
+
+def s_to_y(s, z0=50.0):
+    eye = np.eye(s.shape[-1])
+    return (eye - s) @ np.linalg.inv(eye + s) / z0
+
+
+def y_to_abcd(y):
+    y11, y12, y21, y22 = y[:, 0, 0], y[:, 0, 1], y[:, 1, 0], y[:, 1, 1]
+    det = y11 * y22 - y12 * y21
+    return np.stack([np.stack([-y22 / y21, -1 / y21], -1), np.stack([-det / y21, -y11 / y21], -1)], -2)
+
+
+def series(z):
+    one, zero = np.ones_like(z), np.zeros_like(z)
+    return np.stack([np.stack([one, z], -1), np.stack([zero, one], -1)], -2)
+
+
+def shunt(y):
+    one, zero = np.ones_like(y), np.zeros_like(y)
+    return np.stack([np.stack([one, zero], -1), np.stack([y, one], -1)], -2)
+
+
+def inductor(omega, inductance):
+    return 1j * omega * inductance + 2 * np.pi * FQ * inductance / QUAL
+
+
+def cmim(omega, side):
+    microns = side * 1e6
+    capacitance = 1.5e-15 * microns ** 2 + 40e-18 * 4 * microns
+    return 0.055 + 1 / (1j * omega * capacitance)
+
+
+def line(omega, inductance):
+    half = shunt(1j * omega * inductance / Z0_LINE ** 2 / 2)
+    return half @ series(inductor(omega, inductance)) @ half
+
+
+def cascade(values, frequency, y3, y2):
+    p = dict(zip(NAMES, values))
+    omega = 2 * np.pi * frequency
+    ye = 1 / inductor(omega, p["in.lemit"])
+    stage1 = y3[:, :2, :2] - y3[:, :2, 2:3] @ y3[:, 2:3, :2] / (y3[:, 2, 2] + ye)[:, None, None]
+    first, later = y_to_abcd(stage1), y_to_abcd(y2)
+    chain = series(cmim(omega, p["in.wblk"])) @ line(omega, p["in.lline"]) @ series(inductor(omega, p["in.lbase"])) @ first
+    for name in ("12", "23"):
+        chain = chain @ shunt(1 / inductor(omega, p[f"{name}.lstub"])) @ series(cmim(omega, p[f"{name}.wblk"]))
+        chain = chain @ line(omega, p[f"{name}.lline"]) @ later
+    chain = chain @ shunt(1 / inductor(omega, p["out.lstub"])) @ series(cmim(omega, p["out.wblk"]))
+    chain = chain @ line(omega, p["out.lline"]) @ shunt(1j * omega * 10e-15)
+    a, b, c, d = chain[:, 0, 0], chain[:, 0, 1], chain[:, 1, 0], chain[:, 1, 1]
+    r1, r2 = 50.0, 100.0
+    denominator = a * r2 + b + c * r1 * r2 + d * r1
+    s21 = 2 * np.sqrt(r1 * r2) / denominator
+    s11 = (a * r2 + b - c * r1 * r2 - d * r1) / denominator
+    return 20 * np.log10(np.abs(s21)), 20 * np.log10(np.abs(s11))
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("ports", nargs=3, help="stage_ports data at tt, slow_cold and fast_hot")
+    parser.add_argument("--seed", type=int, default=1)
+    parser.add_argument("--generations", type=int, default=200)
+    arguments = parser.parse_args()
+
+    corners = []
+    for path in arguments.ports:
+        frequency, s3, s2 = read_ports(path)
+        band = (frequency >= 125e9 - 1) & (frequency <= 155e9 + 1)
+        corners.append((frequency[band], s_to_y(s3[band]), s_to_y(s2[band])))
+    inside = (corners[0][0] >= 130e9 - 1) & (corners[0][0] <= 150e9 + 1)
+    centre = np.argmin(np.abs(corners[0][0] - 140e9))
+
+    def cost(logs):
+        values = np.exp(logs)
+        total = 0.0
+        figures = []
+        for k, (frequency, y3, y2) in enumerate(corners):
+            s21, s11 = cascade(values, frequency, y3, y2)
+            if not np.all(np.isfinite(s21)):
+                return 1e6
+            least, worst = s21[inside].min(), s11[inside].max()
+            figures.append((least, worst, s21[centre]))
+            total += 2 * max(0, worst + 10)
+            # Flat gain over 125 to 155 GHz keeps the networks from peaking on a pole.
+            total += 0.3 * max(0, s21.max() - least - 3)
+        tt, cold, hot = figures
+        total += 4 * max(0, 17 - tt[2]) + 2 * max(0, 15.5 - tt[0]) + 3 * max(0, 13 - cold[0]) + max(0, 14 - hot[0])
+        return total - 0.3 * cold[0] - 0.1 * tt[0]
+
+    bounds = [(np.log(low), np.log(high)) for low, high in BOUNDS]
+    result = differential_evolution(cost, bounds, seed=arguments.seed, maxiter=arguments.generations, popsize=25, tol=1e-6, polish=True)
+    values = np.exp(result.x)
+    for k, (frequency, y3, y2) in enumerate(corners):
+        s21, s11 = cascade(values, frequency, y3, y2)
+        print(["tt", "slow_cold", "fast_hot"][k], " ".join(f"{f/1e9:.0f}:{g:.1f}/{r:.1f}" for f, g, r in zip(frequency, s21, s11)))
+    for name, value in zip(NAMES, values):
+        print(f"{name:10s} {value:.4g}")
+    print(f"cost {result.fun:.3f}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())
