@@ -9,9 +9,9 @@
 
 .param qual  = 15
 .param z0    = 60
-.param lstub = 90p     $ shunt stub to vc1, resonates the collector
-.param lline = 60p     $ series line into the next base
-.param wblk  = 8u      $ DC block side, cap_cmim
+.param lstub = 68.5p     $ shunt stub to vc1, resonates the collector
+.param lline = 2p     $ series line into the next base
+.param wblk  = 5.19u      $ DC block side, cap_cmim
 
 * Shunt stub
 ls     in    n1    {lstub}

@@ -10,10 +10,10 @@
 
 .param qual  = 15
 .param z0    = 60
-.param lline = 40p     $ series line from the pad side
-.param lbase = 60p     $ base inductor, cancels the input capacitance
-.param lemit = 35p     $ L_E, sets the real part of the input near 50 ohm
-.param wblk  = 12u     $ DC block side, cap_cmim
+.param lline = 16.3p     $ series line from the pad side
+.param lbase = 72.1p     $ base inductor, cancels the input capacitance
+.param lemit = 7p     $ L_E, sets the real part of the input near 50 ohm
+.param wblk  = 28.2u     $ DC block side, cap_cmim
 
 * DC block
 xcin   rfin  n1    cap_cmim  w={wblk}  l={wblk}

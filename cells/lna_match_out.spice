@@ -9,9 +9,9 @@
 
 .param qual  = 15
 .param z0    = 60
-.param lstub = 90p     $ shunt stub to vc3, resonates the collector
-.param lline = 40p     $ series line to the detector
-.param wblk  = 8u      $ DC block side, cap_cmim
+.param lstub = 72.7p     $ shunt stub to vc3, resonates the collector
+.param lline = 2p     $ series line to the detector
+.param wblk  = 3.21u      $ DC block side, cap_cmim
 
 * Shunt stub
 ls     c3    n1    {lstub}

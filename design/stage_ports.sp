@@ -16,8 +16,6 @@ le2    e2     ne2   5p
 re2    ne2    0     {2*3.14159265*140e9*5p/15}
 le3    e3     ne3   5p
 re3    ne3    0     {2*3.14159265*140e9*5p/15}
-lb3    b3     0     1u
-cb3    b3     0     1
 
 * ------------------------------------------------------------------------------
 * Ports

@@ -46,7 +46,7 @@ TUNED = [
     ("lna_match_out", "lstub"), ("lna_match_out", "lline"), ("lna_match_out", "wblk"),
 ]
 UNITS = {"p": 1e-12, "u": 1e-6}
-LIMITS = {"l": (5e-12, 300e-12), "w": (3e-6, 40e-6)}
+LIMITS = {"l": (2e-12, 300e-12), "w": (2.5e-6, 40e-6)}
 FIGURES = ("s21_min_db", "s11_max_db", "s21_140_db", "mu_min_q140")
 
 
@@ -106,11 +106,10 @@ def spiceinit(folder):
 
 def score(figures):
     tt, cold, hot = figures["tt"], figures["slow_cold"], figures["fast_hot"]
-    cost = 4 * max(0, 16.5 - tt["s21_140_db"]) + 2 * max(0, 15.0 - tt["s21_min_db"])
-    cost += 3 * max(0, 12.5 - cold["s21_min_db"]) + max(0, 13.0 - hot["s21_min_db"])
-    cost += sum(2 * max(0, f["s11_max_db"] + 9.0) for f in (tt, cold, hot))
+    cost = -tt["s21_140_db"] - 0.3 * tt["s21_min_db"] - 0.3 * cold["s21_min_db"] - 0.1 * hot["s21_min_db"]
+    cost += sum(2 * max(0, f["s11_max_db"] + 8.5) for f in (tt, cold, hot))
     cost += sum(400 * max(0, 1.0005 - f["mu_min_q140"]) for f in (tt, cold, hot))
-    return cost - 0.2 * cold["s21_min_db"] - 0.1 * tt["s21_min_db"]
+    return cost
 
 
 def main():
