@@ -16,16 +16,21 @@ lgrid  ngrid  vdd    200p
 * The master branch runs on its own supply, so only the mirror output is
 * counted in the macro's supply current.  That supply copies the macro's vdd
 * node, because a few millivolts of grid drop between the two sources move a
-* mirror in moderate inversion by several percent.  The PTAT current is 0.7 mA
-* at 27 C.  Long and wide, so the output stays saturated with 0.1 V across it.
+* mirror in moderate inversion by several percent.  The output is 0.7 mA PTAT
+* (at 27 C), and the master carries four times as much.
+* The master's gm recharges the gate node quickly after the channel charge of
+* the output, entering saturation at the enable edge, kicks it.  A 1:1 mirror
+* of 4800 um by 3 um took 18 ns to recover and failed the wake row.
+* The output delivers about 4 % less than PTAT at slow_cold, where it has only
+* 0.16 V across it.
 .subckt bench_iref iref vdd vss
-emaster  nsup    vss   vdd   vss   1
-bptat    ngate   vss   i = 0.7m*(temper+273.15)/300.15
-xmaster  ngate   ngate nsup  nsup  sg13_lv_pmos  w=1600u l=1u     ng=160
-+        as=272p ad=272p ps=1952u pd=1952u
-xout     iref    ngate vdd   vdd   sg13_lv_pmos  w=1600u l=1u     ng=160
-+        as=272p ad=272p ps=1952u pd=1952u
-cgate    ngate   vss   1p
+emaster  nsup    vss   vdd    vss   1
+bptat    ngate   vss   i = 4*0.7m*(temper+273.15)/300.15
+xmaster  ngate   ngate nsup   nsup  sg13_lv_pmos  w=6400u l=1u  ng=640
++        as=1088p ad=1088p ps=7808u pd=7808u
+xout     nout    ngate vdd    vdd   sg13_lv_pmos  w=1600u l=1u  ng=160
++        as=272p  ad=272p  ps=1952u pd=1952u
+vmeter   nout    iref  0
 .ends bench_iref
 
 * ------------------------------------------------------------------------------

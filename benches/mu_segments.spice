@@ -4,8 +4,9 @@
 
 * Included after a .control block that measured mu_min_q140 in its sp plot.
 * A fixed R for Q = 15 at 140 GHz gives a Q near 2 at 20 GHz, which damps the
-* networks far below the band.  Each segment sets R for Q = 15 at its centre,
-* and mu_min is the least of all segments and of the 140 GHz sweep.
+* networks far below the band.  Each segment sets R for Q = 15 at its lower
+* edge, so Q is 15 or more everywhere in it, and mu_min is the least of all
+* segments and of the 140 GHz sweep.
 
 .control
 set first = $curplot
@@ -23,8 +24,7 @@ let segment = 0
 while segment < 5
   let low = edges[segment]
   let high = edges[segment + 1]
-  let centre = sqrt(low*high)
-  alterparam fq = $&centre
+  alterparam fq = $&low
   reset
   sp lin 50 $&low $&high
   let delta = s_1_1*s_2_2 - s_1_2*s_2_1

@@ -9,18 +9,33 @@
 * ------------------------------------------------------------------------------
 * One unit each at 0.7 mA, about a third of the peak-fT density, where the
 * rb Cbc product per area is fixed and the available gain per milliwatt peaks.
-xq1   c1   b1   e1   vss  npn13G2  Nx=1
-xq2   c2   b2   e2   vss  npn13G2  Nx=1
-xq3   c3   b3   e3   vss  npn13G2  Nx=1
+xq1   c1   b1   ei1  vss  npn13G2  Nx=1
+xq2   c2   b2   ei2  vss  npn13G2  Nx=1
+xq3   c3   b3   ei3  vss  npn13G2  Nx=1
+
+* ------------------------------------------------------------------------------
+* Emitter networks
+* ------------------------------------------------------------------------------
+* R_E of 20 ohm degenerates each stage and the replica alike at DC, which
+* cuts the current mismatch by about a fifth.  C_E of 1.5 pF shorts it at RF
+* (0.8 ohm at 140 GHz), so the emitters see only L_E or the ground strap.
+* A smaller C_E lifts the stage gain by regeneration, but leaves stages 2
+* and 3 with K below 1 across the band at fast_hot, so it is not used.
+xre1  ei1  e1   vss  rsil      w=2u   l=4.5u  b=0
+xce1  ei1  e1   cap_cmim  w=32u  l=32u
+xre2  ei2  e2   vss  rsil      w=2u   l=4.5u  b=0
+xce2  ei2  e2   cap_cmim  w=32u  l=32u
+xre3  ei3  e3   vss  rsil      w=2u   l=4.5u  b=0
+xce3  ei3  e3   cap_cmim  w=32u  l=32u
 
 * ------------------------------------------------------------------------------
 * Replica
 * ------------------------------------------------------------------------------
 * Diode-connected through a copy of R_B, so its base drop equals each stage's.
-* The rsil in its emitter copies the series resistance of L_E (2.3 ohm).
+* Its emitter resistor copies R_E.
 xqr   vb   br   er   vss  npn13G2  Nx=1
 xrbr  vb   br   vss  rppd  w=0.5u  l=9.35u  b=0     $ R_B copy, 5 kohm
-xrer  er   vss  vss  rsil  w=10u   l=2u     b=0     $ 2.3 ohm, L_E loss copy
+xrer  er   vss  vss  rsil  w=2u    l=4.5u   b=0     $ R_E copy, 20 ohm
 
 * ------------------------------------------------------------------------------
 * Base feeds
@@ -33,11 +48,11 @@ xrb3  vb   b3   vss  rppd  w=0.5u  l=9.35u  b=0
 * ------------------------------------------------------------------------------
 * Collector feeds
 * ------------------------------------------------------------------------------
-* 0.7 mA through R_C drops 0.39 V, so vbc is about +0.05 V at 1.2 V and 27 C.
+* 0.7 mA through R_C drops 0.36 V, so vbc is about +0.04 V at 1.2 V and 27 C.
 * A PTAT reference makes this drop track the fall of vbe with temperature.
-xrc1  vdd  vc1  vss  rppd  w=1u    l=1.885u b=0
-xrc2  vdd  vc2  vss  rppd  w=1u    l=1.885u b=0
-xrc3  vdd  vc3  vss  rppd  w=1u    l=1.885u b=0
+xrc1  vdd  vc1  vss  rppd  w=1u    l=1.70u  b=0
+xrc2  vdd  vc2  vss  rppd  w=1u    l=1.70u  b=0
+xrc3  vdd  vc3  vss  rppd  w=1u    l=1.70u  b=0
 
 * ------------------------------------------------------------------------------
 * Bypass
@@ -63,6 +78,9 @@ xw6   c3   vss  cparasitic  c=5f
 xw7   e1   vss  cparasitic  c=5f
 xw8   e2   vss  cparasitic  c=2f
 xw9   e3   vss  cparasitic  c=2f
+xw15  ei1  vss  cparasitic  c=2f
+xw16  ei2  vss  cparasitic  c=2f
+xw17  ei3  vss  cparasitic  c=2f
 xw10  vc1  vss  cparasitic  c=2f
 xw11  vc2  vss  cparasitic  c=2f
 xw12  vc3  vss  cparasitic  c=2f

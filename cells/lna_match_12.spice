@@ -9,9 +9,9 @@
 
 .param qual  = 15
 .param z0    = 60
-.param lstub = 68.5p     $ shunt stub to vc1, resonates the collector
-.param lline = 2p     $ series line into the next base
-.param wblk  = 5.19u      $ DC block side, cap_cmim
+.param lstub = 68.7p   $ tunes c1 together with the series C
+.param lline = 2p      $ strap into b2
+.param wblk  = 5.23u   $ DC block, 42 fF, steps c1 down to b2
 
 * Shunt stub
 ls     in    n1    {lstub}

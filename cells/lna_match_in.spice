@@ -10,10 +10,10 @@
 
 .param qual  = 15
 .param z0    = 60
-.param lline = 16.3p     $ series line from the pad side
-.param lbase = 72.1p     $ base inductor, cancels the input capacitance
-.param lemit = 7p     $ L_E, sets the real part of the input near 50 ohm
-.param wblk  = 28.2u     $ DC block side, cap_cmim
+.param lline = 8.65p   $ feed from the pad
+.param lbase = 72.4p   $ cancels the base's capacitive reactance
+.param lemit = 10p     $ L_E, about 13 ohm of input resistance and the noise match
+.param wblk  = 31.8u   $ DC block, 1.5 pF
 
 * DC block
 xcin   rfin  n1    cap_cmim  w={wblk}  l={wblk}

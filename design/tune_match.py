@@ -127,6 +127,8 @@ def main():
     for folder in folders.values():
         spiceinit(folder)
     low = np.array([LIMITS[name[0]][0] for _, name in TUNED])
+    # L_E stays a real degeneration of stage 1, for its noise and input match.
+    low[TUNED.index(("lna_match_in", "lemit"))] = 10e-12
     high = np.array([LIMITS[name[0]][1] for _, name in TUNED])
     best = {"cost": math.inf}
 

@@ -1,0 +1,44 @@
+# ==============================================================================
+# Makefile : benches, sign-off, tests and design jobs
+# ==============================================================================
+
+CONFIG  := signoff/lna.toml
+BENCHES := sp_on sp_off noise wake off bias
+PYTHON  ?= python3
+
+.PHONY: bench test signoff pytest stage-gain match plots clean
+
+# ------------------------------------------------------------------------------
+# Main job: every bench at the typical corner
+# ------------------------------------------------------------------------------
+bench:
+	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; done
+
+# ------------------------------------------------------------------------------
+# Tests, as run in CI
+# ------------------------------------------------------------------------------
+test: signoff pytest
+
+signoff:
+	@for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  signoff run $$config || exit 1; \
+	done
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+# ------------------------------------------------------------------------------
+# Design jobs, outside CI
+# ------------------------------------------------------------------------------
+stage-gain:
+	$(PYTHON) design/stage_gain.py
+
+match:
+	$(PYTHON) design/tune_match.py --evaluations 800 --write
+
+plots:
+	$(PYTHON) design/plots.py
+
+clean:
+	rm -rf build

@@ -1,0 +1,104 @@
+============
+Design notes
+============
+
+Each note below is a failure met while the macro was designed or verified,
+with its cause and the fix. Figures are from the schematic.
+
+1. Circuit
+==========
+
+1.1 Gain short of the typical row
+---------------------------------
+
+The plan bounded S21 at 19.7 dB at 140 GHz at tt with Q = 15 networks. The
+fitted amplifier reaches 13.7 dB. The stage's maximum available gain in
+place is 7.2 dB, and the stub that tunes each collector has a parallel loss
+resistance comparable with the optimum collector load, so each interstage
+network costs 2 to 3 dB. Three attempts and the analysis are in
+doc/attempts/gain.rst. The rows gain_typ and s21_band stay open.
+
+1.2 Regenerative emitter degeneration dropped
+---------------------------------------------
+
+A small C_E (160 to 216 fF) across R_E in stages 2 and 3 gave 0.4 dB more
+gain, but left those stages with a stability factor of 0.81 to 0.95 across
+the band at fast_hot. C_E is now 1.5 pF in every stage, a plain RF short.
+
+1.3 Series switch leakage
+-------------------------
+
+At 0.13 um the series PMOS leaked 1.29 uA of the 1.31 uA disabled current
+at fast_hot and 85 C, because of drain-induced leakage in a short channel.
+It is now 500 um by 0.2 um, which leaks 0.38 uA and drops under 8 mV at
+slow_cold.
+
+1.4 Series switch drop
+----------------------
+
+The first switch (80 um by 0.13 um) dropped 28 mV at 0.57 mA, which alone
+used a fifth of the iref headroom. It was widened, and the drop is now
+printed as part of iref_headroom_v.
+
+2. Testbenches
+==============
+
+2.1 Reference mirror copied low
+-------------------------------
+
+The master branch of the bench reference first ran from its own 1.2 V
+source, while the mirror output sat on the macro's vdd node 2.7 mV lower
+after the supply grid. In moderate inversion that moved the output 6 % low.
+The master's supply now copies the vdd node.
+
+2.2 Reference mirror too slow after enable
+------------------------------------------
+
+A 1:1 mirror of 4800 um by 3 um, chosen for its copy accuracy, took 18 ns
+to recharge its gate after the output entered saturation at the enable edge,
+and wake printed 2.5 % at every corner. The master now carries four times
+the output current (1600 um by 1 um output), and wake prints under 1 %.
+
+2.3 Reference mirror short of headroom
+--------------------------------------
+
+With 0.16 V across it at slow_cold, the mirror output delivers about 6 %
+less than the PTAT value, through drain-induced barrier lowering, and even a
+16 mm wide output was still 3 % low in a scratch run. The bias bench prints
+iref_ua so that the shortfall is seen. It makes the slow_cold figures
+pessimistic.
+
+2.4 Bias bench voided
+---------------------
+
+``.meas`` with ``par()`` of a device vector fails, because the parameter
+parser cannot evaluate device vectors. The figures are now computed with
+``let`` in the control block and then measured.
+
+2.5 Loop variables lost in the segmented sweeps
+-----------------------------------------------
+
+Vectors made with ``let`` belong to the plot that is current, so the loop
+counter vanished at the first ``sp`` of the segment loop. The loop now keeps
+its variables in the const plot and copies each segment's least mu there.
+
+2.6 Kick held on
+----------------
+
+A PULSE source with a pulse width of 0 holds its second value for the
+whole period, so the first kick bench pushed 200 uA into every base for the
+rest of the run. The kicks now have a width of 1 ps.
+
+2.7 Starved stage in the cascade model
+--------------------------------------
+
+The deck that measures the stage S-parameters for the cascade model first
+grounded b3 through a choke, which drew 172 uA from vb through R_B and
+starved the replica. The model then bounded the gain 1.5 dB low. The choke
+was removed.
+
+2.8 Errors behind exit 0
+------------------------
+
+``ngspice -b`` exits 0 after a deck error. The stage-gain job fails on any
+log line that starts with "error" and deletes its old outputs before a run.
