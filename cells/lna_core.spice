@@ -48,7 +48,7 @@ xrb3  vb   b3   vss  rppd  w=0.5u  l=9.35u  b=0
 * ------------------------------------------------------------------------------
 * Collector feeds
 * ------------------------------------------------------------------------------
-* 0.7 mA through R_C drops 0.36 V, so vbc is about +0.04 V at 1.2 V and 27 C.
+* 0.7 mA through R_C drops 0.34 V, so vbc is about +0.02 V at 1.2 V and 27 C.
 * A PTAT reference makes this drop track the fall of vbe with temperature.
 xrc1  vdd  vc1  vss  rppd  w=1u    l=1.70u  b=0
 xrc2  vdd  vc2  vss  rppd  w=1u    l=1.70u  b=0

@@ -13,7 +13,7 @@
 .param lline = 8.65p   $ feed from the pad
 .param lbase = 72.4p   $ cancels the base's capacitive reactance
 .param lemit = 10p     $ L_E, about 13 ohm of input resistance and the noise match
-.param wblk  = 31.8u   $ DC block, 1.5 pF
+.param wblk  = 18u     $ DC block, 0.5 pF, charged through R_B in 3 ns
 
 * DC block
 xcin   rfin  n1    cap_cmim  w={wblk}  l={wblk}

@@ -25,7 +25,16 @@ A small C_E (160 to 216 fF) across R_E in stages 2 and 3 gave 0.4 dB more
 gain, but left those stages with a stability factor of 0.81 to 0.95 across
 the band at fast_hot. C_E is now 1.5 pF in every stage, a plain RF short.
 
-1.3 Series switch leakage
+1.3 Wake-up held back by the input DC block
+--------------------------------------------
+
+The fitted input network had a 1.5 pF DC block, which charges through R_B
+(5.5 kohm at slow_cold) with a time constant of 8 ns after the enable edge.
+Stage 1 still ran 9 % low 50 ns after the edge, and wake printed 3.0 % at
+slow_cold. The block is now 0.5 pF (18 um side), which costs nothing at
+140 GHz and settles in 3 ns, and wake prints under 0.1 %.
+
+1.4 Series switch leakage
 -------------------------
 
 At 0.13 um the series PMOS leaked 1.29 uA of the 1.31 uA disabled current
@@ -33,7 +42,7 @@ at fast_hot and 85 C, because of drain-induced leakage in a short channel.
 It is now 500 um by 0.2 um, which leaks 0.38 uA and drops under 8 mV at
 slow_cold.
 
-1.4 Series switch drop
+1.5 Series switch drop
 ----------------------
 
 The first switch (80 um by 0.13 um) dropped 28 mV at 0.57 mA, which alone
