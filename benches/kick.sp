@@ -45,10 +45,7 @@ let rest1 = v(xdut.b1)[0]
 let rest2 = v(xdut.b2)[0]
 let rest3 = v(xdut.b3)[0]
 let swing = abs(v(xdut.b1) - rest1) + abs(v(xdut.b2) - rest2) + abs(v(xdut.b3) - rest3) + abs(v(rfout))
-meas tran early max swing from=0.1n to=1n
-meas tran late  max swing from=3n   to=4n
-let kick_decay = late/early
-print kick_decay
+.include measure/decay.spice
 .endc
 
 .end

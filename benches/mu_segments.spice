@@ -27,8 +27,7 @@ while segment < 5
   alterparam fq = $&low
   reset
   sp lin 50 $&low $&high
-  let delta = s_1_1*s_2_2 - s_1_2*s_2_1
-  let mu = (1 - mag(s_1_1)^2)/(mag(s_2_2 - delta*conj(s_1_1)) + mag(s_1_2*s_2_1))
+  .include measure/mu.spice
   let least = minimum(mu)
   set this = $curplot
   setplot const

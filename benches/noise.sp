@@ -26,9 +26,7 @@ xdut   rfin   rfout vdd   0     iref  en    lna_top
 
 .control
 noise v(rfout) vsrc lin 1 140e9 140e9
-setplot noise1
-let nf_140_db = 10*log10(1 + inoise_spectrum^2/(4*1.380649e-23*290*50))
-print nf_140_db
+.include measure/nf.spice
 .endc
 
 .end

@@ -12,8 +12,7 @@ ven    drive  0     0
 * ------------------------------------------------------------------------------
 sp lin 300 1e9 300e9
 
-let delta = s_1_1*s_2_2 - s_1_2*s_2_1
-let mu = (1 - mag(s_1_1)^2)/(mag(s_2_2 - delta*conj(s_1_1)) + mag(s_1_2*s_2_1))
+.include measure/mu.spice
 
 meas sp mu_min_q140 min  mu     from=1e9   to=300e9
 .endc

@@ -14,8 +14,7 @@ sp lin 300 1e9 300e9
 
 let s21db = db(s_2_1)
 let s11db = db(s_1_1)
-let delta = s_1_1*s_2_2 - s_1_2*s_2_1
-let mu = (1 - mag(s_1_1)^2)/(mag(s_2_2 - delta*conj(s_1_1)) + mag(s_1_2*s_2_1))
+.include measure/mu.spice
 
 meas sp s21_min_db  min  s21db  from=130e9 to=150e9
 meas sp s11_max_db  max  s11db  from=130e9 to=150e9

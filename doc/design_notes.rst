@@ -106,8 +106,25 @@ grounded b3 through a choke, which drew 172 uA from vb through R_B and
 starved the replica. The model then bounded the gain 1.5 dB low. The choke
 was removed.
 
-2.8 Errors behind exit 0
+2.8 Short run measured silently
+-------------------------------
+
+ngspice clamps a vector index past the end, so the settling measurement
+first gave a figure for a run of 0.5 us as readily as for 1.1 us. It now
+prints an error and no figure when the run ends early, and a test holds it
+to that.
+
+2.9 Errors behind exit 0
 ------------------------
 
 ``ngspice -b`` exits 0 after a deck error. The stage-gain job fails on any
 log line that starts with "error" and deletes its old outputs before a run.
+
+3. Checks of the tools
+======================
+
+The kit's poly resistors are OSDI models, so one .noise run was checked for
+their thermal noise. With R_B of stage 1 cut to 400 ohm, the noise figure at
+140 GHz at tt was 7.99 dB with the kit's rppd, 7.97 dB with an ideal noisy
+400 ohm resistor and 7.71 dB with a noiseless one. The rppd makes its
+thermal noise.

@@ -1,0 +1,126 @@
+# ==============================================================================
+# test_measures.py : bench measurements against known answers
+# ==============================================================================
+"""The measurement snippets of benches/measure/ on circuits with known answers.
+
+Each case deck in tests/cases is filled in and run by ngspice, and the
+figure that the snippet prints is compared with the answer worked by hand.
+"""
+
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+MEASURE = ROOT / "benches" / "measure"
+BOLTZMANN = 1.380649e-23
+
+
+def run(case, tmp_path, **fill):
+    text = (CASES / case).read_text().replace("MEASURE_DIR", str(MEASURE))
+    for key, value in fill.items():
+        text = text.replace(key, str(value))
+    deck = tmp_path / case
+    deck.write_text(text)
+    # An empty start-up folder keeps a stray .spiceinit out of the run.
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(tmp_path))
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=120,
+                          env=environment)
+    log = done.stdout + done.stderr
+    if done.returncode or re.search(r"(?mi)^\s*error", log):
+        raise RuntimeError(f"ngspice failed on {case}:\n{log[-2000:]}")
+    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+)\s*=\s*([-+0-9.eE]+)", log)}
+
+
+def pi_attenuator_mu(shunt, series, z0=50.0):
+    y = np.array([[1 / shunt + 1 / series, -1 / series], [-1 / series, 1 / shunt + 1 / series]])
+    return two_port_mu(y, z0)
+
+
+def two_port_mu(y, z0=50.0):
+    eye = np.eye(2)
+    s = (eye - z0 * y) @ np.linalg.inv(eye + z0 * y)
+    s11, s12, s21, s22 = s[0, 0], s[0, 1], s[1, 0], s[1, 1]
+    delta = s11 * s22 - s12 * s21
+    return (1 - abs(s11) ** 2) / (abs(s22 - delta * np.conj(s11)) + abs(s12 * s21))
+
+
+# ------------------------------------------------------------------------------
+# mu
+# ------------------------------------------------------------------------------
+
+def test_mu_of_matched_attenuator_is_its_loss(tmp_path):
+    figures = run("mu_attenuator.sp", tmp_path, ANALYSIS="sp lin 5 1e9 5e9")
+    assert figures["mu_min"] == pytest.approx(10 ** 0.6, rel=2e-3)
+    assert figures["mu_min"] == pytest.approx(pi_attenuator_mu(150.48, 37.352), rel=1e-6)
+
+
+def test_mu_below_one_for_negative_output_resistance(tmp_path):
+    figures = run("mu_negative.sp", tmp_path)
+    y = np.array([[1 / 10, -1 / 10], [-1 / 10, 1 / 10 - 1 / 200]])
+    assert figures["mu_min"] == pytest.approx(two_port_mu(y), rel=1e-6)
+    assert figures["mu_min"] < 1
+
+
+def test_mu_without_s_parameters_fails(tmp_path):
+    with pytest.raises(RuntimeError):
+        run("mu_attenuator.sp", tmp_path, ANALYSIS="ac lin 5 1e9 5e9")
+
+
+# ------------------------------------------------------------------------------
+# Noise figure
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("celsius", [16.85, 85.0, -20.0])
+def test_nf_of_matched_attenuator(tmp_path, celsius):
+    # A matched attenuator of loss L at temperature T has F = 1 + (L - 1) T / 290 K.
+    loss = 10 ** 0.3
+    expected = 10 * math.log10(1 + (loss - 1) * (celsius + 273.15) / 290)
+    figures = run("nf_attenuator.sp", tmp_path, TEMPERATURE=celsius)
+    assert figures["nf_140_db"] == pytest.approx(expected, abs=0.02)
+
+
+# ------------------------------------------------------------------------------
+# Settling
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("tail", [0.05, -0.05])
+def test_settle_error_of_known_tail(tmp_path, tail):
+    figures = run("settle_step.sp", tmp_path, TAIL=tail, SPIKE=0, STOP="1.1u")
+    assert figures["settle_error_pct"] == pytest.approx(5 * math.exp(-2.5), rel=0.03)
+    assert figures["pdc_mw"] == pytest.approx(2.4, rel=1e-3)
+
+
+def test_settle_error_sees_a_late_spike(tmp_path):
+    figures = run("settle_step.sp", tmp_path, TAIL=0.05, SPIKE=0.03, STOP="1.1u")
+    assert figures["settle_error_pct"] == pytest.approx(3.0, rel=0.01)
+
+
+def test_settle_with_short_run_fails(tmp_path):
+    with pytest.raises(RuntimeError):
+        run("settle_step.sp", tmp_path, TAIL=0.05, SPIKE=0, STOP="0.5u")
+
+
+# ------------------------------------------------------------------------------
+# Kick decay
+# ------------------------------------------------------------------------------
+
+def test_decay_of_damped_ring(tmp_path):
+    figures = run("decay_ring.sp", tmp_path, TAU="1n")
+    assert figures["kick_decay"] == pytest.approx(math.exp(-2.9), rel=0.03)
+
+
+def test_decay_of_undamped_ring_is_one(tmp_path):
+    figures = run("decay_ring.sp", tmp_path, TAU="1")
+    assert figures["kick_decay"] == pytest.approx(1.0, rel=0.01)
+
+
+def test_decay_of_growing_ring_exceeds_one(tmp_path):
+    figures = run("decay_ring.sp", tmp_path, TAU="-2n")
+    assert figures["kick_decay"] == pytest.approx(math.exp(3.0 / 2), rel=0.03)

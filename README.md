@@ -1,0 +1,83 @@
+# ninsat 140 GHz LNA macro
+
+ninsat is a 140 GHz low-noise amplifier hard macro on IHP SG13G2 for the
+pixel receiver of a passive millimetre-wave imager. Three common-emitter
+npn13G2 stages run at 0.7 mA each, a third of the peak-fT current density,
+with the base-collector junction slightly forward-biased, from a 1.2 V
+supply. A one-unit replica fed by a PTAT reference current sets every stage
+current, and R_C sets each base-collector voltage. An sg13_lv switch network
+powers the macro down and wakes it within 50 ns. The matching networks are
+lumped lines and inductors with a Q of 15 outside the core.
+
+## 1. Block diagram
+
+```
+            vdd ──┬──────────── R_C x3 ── vc1..vc3 (C_C to vss)
+                  │
+ rfin ─ M_IN ─ Q1 (R_E‖C_E, L_E) ─ M_12 ─ Q2 (R_E‖C_E, 5 pH) ─ M_23 ─ Q3 (R_E‖C_E, 5 pH) ─ M_OUT ─ rfout
+                  │ R_B            │ R_B                       │ R_B
+                  └────────────────┴─────────── vb ────────────┘  (C_B to vss)
+                                                │
+ iref ─── lna_switch (PMOS series, NMOS pull-down, inverter) ─── en
+                                                │
+                                  replica Q_R (R_B, R_E)
+```
+
+## 2. Results
+
+RESULTS_TABLE
+
+## 3. Pins
+
+The macro has the pins below. Voltages are with respect to vss.
+
+| Pin | Type | Function |
+|---|---|---|
+| rfin | RF input | 50 ohm, AC-coupled by a cap_cmim |
+| rfout | RF output | into the detector input (100 ohm with 10 fF), AC-coupled |
+| vdd | supply | 1.2 V, 1.08 V to 1.32 V |
+| vss | ground | substrate and emitters |
+| iref | bias input | 0.7 mA at 27 C, proportional to absolute temperature, sourced into the pin |
+| en | digital input | 1.2 V CMOS, high enables, low powers down |
+
+The iref pin sits at the replica base voltage plus the drop of the series
+switch, 0.89 V at 27 C and 0.92 V at slow_cold, so the reference source must
+deliver its current with 0.15 V of headroom at 1.08 V. The source must be
+powered from the macro's vdd and must never drive the pin above it. When
+the macro is disabled the pin rises to vdd, and the source must then stop
+without harm.
+
+## 4. Commands
+
+The main job runs every testbench at the typical corner:
+
+    make bench
+
+The tests, as CI runs them (`signoff run` on each configuration in
+signoff/, then the project's own tests):
+
+    make test
+
+`.ci/run` installs what the tests use and calls `make test`. Design jobs
+outside CI are `make stage-gain` (one stage's available and unilateral gain,
+doc/stage_gain.csv), `make match` (fits the match cells on the netlist) and
+`make plots` (doc/img/).
+
+## 5. Tools
+
+The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`,
+Python 3 with numpy and pytest (scipy and matplotlib for the design jobs),
+and `signoff`, the sign-off command. Only a run whose last line is
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in
+signoff/pending, which lists each row not met and each part not built yet.
+
+## 6. Files
+
+| Folder | Contents |
+|---|---|
+| cells/ | lna_core, lna_switch, lna_match_in, lna_match_12, lna_match_23, lna_match_out, and lna_top, which connects them |
+| benches/ | sp_on, sp_off, noise, wake, off, bias and kick testbenches, the shared harness, and the measurements in measure/ |
+| signoff/ | lna.toml, the locked lna.limits.toml and the pending list |
+| design/ | stage-gain job, cascade model, network fit and plots |
+| doc/ | design review, design notes, gain attempts, stage-gain table and plots |
+| tests/ | tests of the measurements and the stage-gain job, their cases, and the planted faults |
