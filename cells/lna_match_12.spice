@@ -9,9 +9,9 @@
 
 .param qual  = 15
 .param z0    = 60
-.param lstub = 68.7p   $ tunes c1 together with the series C
+.param lstub = 64.7p   $ tunes c1 together with the series C
 .param lline = 2p      $ strap into b2
-.param wblk  = 5.23u   $ DC block, 42 fF, steps c1 down to b2
+.param wblk  = 5.88u   $ DC block, 53 fF, steps c1 down to b2
 
 * Shunt stub
 ls     in    n1    {lstub}

@@ -9,9 +9,9 @@
 
 .param qual  = 15
 .param z0    = 60
-.param lstub = 58.9p   $ tunes c2 together with the series C
+.param lstub = 62.8p   $ tunes c2 together with the series C
 .param lline = 2p      $ strap into b3
-.param wblk  = 6.82u   $ DC block, 71 fF, steps c2 down to b3
+.param wblk  = 5.33u   $ DC block, 44 fF, steps c2 down to b3
 
 * Shunt stub
 ls     in    n1    {lstub}

@@ -10,8 +10,8 @@
 
 .param qual  = 15
 .param z0    = 60
-.param lline = 8.65p   $ feed from the pad
-.param lbase = 72.4p   $ cancels the base's capacitive reactance
+.param lline = 8.43p   $ feed from the pad
+.param lbase = 75.7p   $ cancels the base's capacitive reactance
 .param lemit = 10p     $ L_E, about 13 ohm of input resistance and the noise match
 .param wblk  = 18u     $ DC block, 0.5 pF, charged through R_B in 3 ns
 

@@ -9,9 +9,9 @@
 
 .param qual  = 15
 .param z0    = 60
-.param lstub = 72.6p   $ tunes c3 together with the series C
+.param lstub = 75.3p   $ tunes c3 together with the series C
 .param lline = 2p      $ strap to the detector
-.param wblk  = 3.19u   $ DC block, 16 fF, steps c3 down to 100 ohm
+.param wblk  = 3.21u   $ DC block, 16 fF, steps c3 down to 100 ohm
 
 * Shunt stub
 ls     c3    n1    {lstub}

@@ -8,7 +8,21 @@ with its cause and the fix. Figures are from the schematic.
 1. Circuit
 ==========
 
-1.1 Gain short of the typical row
+1.1 Band centring and neutralization
+------------------------------------
+
+The stage-gain table (doc/stage_gain.csv, ``make stage-gain``) shows each
+stage losing 2.4 dB at tt and 1.6 dB at slow_cold from 130 to 150 GHz, so
+three stages tilt by 5 to 7 dB across the band. The networks were therefore
+fitted on the band minimum and on S21 at 140 GHz at once rather than centred
+by hand. The fit settles with the gain peak near 133 GHz at tt, because a
+network centred near 145 GHz gives away more at 140 GHz than it wins at 150
+GHz. Mason's U lies within 1.0 dB of the available gain of a stage, and a
+unit's effective Cbc of 1.7 fF would need about 760 pH across it, an
+inductor that resonates by itself well below the band. Cbc neutralization is
+therefore not used.
+
+1.2 Gain short of the typical row
 ---------------------------------
 
 The plan bounded S21 at 19.7 dB at 140 GHz at tt with Q = 15 networks. The
@@ -18,15 +32,15 @@ resistance comparable with the optimum collector load, so each interstage
 network costs 2 to 3 dB. Three attempts and the analysis are in
 doc/attempts/gain.rst. The rows gain_typ and s21_band stay open.
 
-1.2 Regenerative emitter degeneration dropped
+1.3 Regenerative emitter degeneration dropped
 ---------------------------------------------
 
 A small C_E (160 to 216 fF) across R_E in stages 2 and 3 gave 0.4 dB more
 gain, but left those stages with a stability factor of 0.81 to 0.95 across
 the band at fast_hot. C_E is now 1.5 pF in every stage, a plain RF short.
 
-1.3 Wake-up held back by the input DC block
---------------------------------------------
+1.4 Wake-up held back by the input DC block
+-------------------------------------------
 
 The fitted input network had a 1.5 pF DC block, which charges through R_B
 (5.5 kohm at slow_cold) with a time constant of 8 ns after the enable edge.
@@ -34,7 +48,7 @@ Stage 1 still ran 9 % low 50 ns after the edge, and wake printed 3.0 % at
 slow_cold. The block is now 0.5 pF (18 um side), which costs nothing at
 140 GHz and settles in 3 ns, and wake prints under 0.1 %.
 
-1.4 Series switch leakage
+1.5 Series switch leakage
 -------------------------
 
 At 0.13 um the series PMOS leaked 1.29 uA of the 1.31 uA disabled current
@@ -42,7 +56,7 @@ at fast_hot and 85 C, because of drain-induced leakage in a short channel.
 It is now 500 um by 0.2 um, which leaks 0.38 uA and drops under 8 mV at
 slow_cold.
 
-1.5 Series switch drop
+1.6 Series switch drop
 ----------------------
 
 The first switch (80 um by 0.13 um) dropped 28 mV at 0.57 mA, which alone

@@ -200,8 +200,8 @@ The table below lists the faults found in the plan as changed by this work.
 ===========================
 
 The stage-gain table (doc/stage_gain.csv, from ``make stage-gain``, schematic)
-gives the maximum available gain of one stage in place at 7.2 dB at 140 GHz at
-tt and 5.3 dB at slow_cold. The gain bound of the first plan (19.7 dB for
+gives the maximum available gain of one stage in place at 7.3 dB at 140 GHz at
+tt and 5.4 dB at slow_cold. The gain bound of the first plan (19.7 dB for
 three stages) assumed much lower network loss. With a Q of 15 the stub at
 each collector has a parallel loss resistance close to the optimum collector
 load, so each interstage network costs 2 to 3 dB, and the three-stage S21 at

@@ -16,10 +16,11 @@ included). The best figure of the design as built is in signoff/pending.
 ===========
 
 The stage-gain table (``make stage-gain``, doc/stage_gain.csv, schematic)
-gives one stage in place a maximum available gain of 8.4, 7.2 and 6.3 dB at
-130, 140 and 150 GHz at tt, and 6.2, 5.3 and 4.6 dB at slow_cold. Three
-stages therefore hold at most 21.5 dB at 140 GHz at tt and 13.8 dB at
-150 GHz at slow_cold before any network.
+gives one stage in place a maximum available gain of 8.7, 7.3 and 6.4 dB at
+130, 140 and 150 GHz at tt, and 6.2, 5.4 and 4.6 dB at slow_cold. Three
+stages therefore hold at most 21.8 dB at 140 GHz at tt and 13.9 dB at
+150 GHz at slow_cold before any network. The table was 0.1 to 0.3 dB lower
+before R_E was added, when attempts 1 and 2 were made.
 
 At 140 GHz the stage wants a source of about 15 + j57 ohm and a load of
 about 14 + j109 ohm (870 ohm in parallel with 126 pH). A stub that tunes the
@@ -31,7 +32,7 @@ reaches 20.7 dB at 140 GHz at tt, and the same search with Q = 15 reaches
 14.3 dB (design/match_design.py on design/stage_ports.sp, plus the
 extended search of attempt 2).
 
-The slow_cold band edge has 13.8 dB of stage gain against four networks
+The slow_cold band edge has 13.9 dB of stage gain against four networks
 that cost 6 to 8 dB, so s21_band at slow_cold is out of reach by a wide
 margin in this architecture. gain_typ misses by about 1.3 dB.
 
