@@ -50,7 +50,8 @@ loads and no layout. Rows marked open stand in signoff/pending.
 
 The power at slow_cold and fast_hot is printed for information, since the
 power row binds at tt only. mu comes closest to 1 at 1 GHz, where both ports
-look into their small DC blocks, and rises to 1.05 or more across the band.
+look into their small DC blocks, and is at least 1.05 from 100 to 300 GHz at
+tt and fast_hot (sp_on with mu split by range, schematic).
 The bench reference delivers about 2 % less than its PTAT value at tt and
 6 % less at slow_cold (doc/design_notes.rst, section 2.3).
 
