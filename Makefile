@@ -3,7 +3,7 @@
 # ==============================================================================
 
 CONFIG  := signoff/lna.toml
-BENCHES := sp_on sp_off noise wake off bias
+BENCHES := sp_on sp_off noise wake off bias kick
 PYTHON  ?= python3
 
 .PHONY: bench test signoff pytest stage-gain match plots clean
@@ -11,8 +11,13 @@ PYTHON  ?= python3
 # ------------------------------------------------------------------------------
 # Main job: every bench at the typical corner
 # ------------------------------------------------------------------------------
+# Every bench runs even after a missed row, and the exit status tells of it.
 bench:
-	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; done
+	@status=0; \
+	for bench in $(BENCHES); do \
+	  signoff sim $(CONFIG) $$bench --corner tt --samples 0 || status=1; \
+	done; \
+	exit $$status
 
 # ------------------------------------------------------------------------------
 # Tests, as run in CI

@@ -18,11 +18,12 @@ lgrid  ngrid  vdd    200p
 * node, because a few millivolts of grid drop between the two sources move a
 * mirror in moderate inversion by several percent.  The output is 0.7 mA PTAT
 * (at 27 C), and the master carries four times as much.
-* The master's gm recharges the gate node quickly after the channel charge of
-* the output, entering saturation at the enable edge, kicks it.  A 1:1 mirror
-* of 4800 um by 3 um took 18 ns to recover and failed the wake row.
-* The output delivers about 4 % less than PTAT at slow_cold, where it has only
-* 0.16 V across it.
+* The master carries four times the output current, so its gm recharges the
+* shared gate quickly when the output enters saturation at the enable edge and
+* its channel charge kicks the gate.  A 1:1 mirror of 4800 um by 3 um took
+* 18 ns to recover and failed the wake row.
+* With only 0.16 V across it at slow_cold, the output delivers about 6 % less
+* than PTAT there.
 .subckt bench_iref iref vdd vss
 emaster  nsup    vss   vdd    vss   1
 bptat    ngate   vss   i = 4*0.7m*(temper+273.15)/300.15

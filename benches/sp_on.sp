@@ -24,5 +24,4 @@ meas sp mu_min_q140 min  mu     from=1e9   to=300e9
 
 .include mu_segments.spice
 
-
 .end

@@ -18,7 +18,7 @@ xmout    c3    rfout vc3   vss   lna_match_out  fq={fq}
 
 * Emitter ground of stages 2 and 3
 * 5 pH is the estimated via stack and strap from each emitter to the ground
-* plane.  It costs about 0.4 dB a stage, so it is kept in every bench.
+* plane.  It costs about 0.25 dB a stage, so it is kept in every bench.
 le2      e2    ne2   5p
 re2      ne2   vss   {2*3.14159265*fq*5p/15}
 le3      e3    ne3   5p

@@ -3,7 +3,9 @@ Design notes
 ============
 
 Each note below is a failure met while the macro was designed or verified,
-with its cause and the fix. Figures are from the schematic.
+with its cause and the fix. Figures are from the schematic, printed by
+``signoff sim signoff/lna.toml BENCH --corner CORNER`` for the bench and
+corner named beside them, unless a note names another run.
 
 1. Circuit
 ==========
