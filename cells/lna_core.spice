@@ -7,8 +7,9 @@
 * ------------------------------------------------------------------------------
 * Gain stages
 * ------------------------------------------------------------------------------
-* One unit each at 0.7 mA, about a third of the peak-fT density, where the
-* rb Cbc product per area is fixed and the available gain per milliwatt peaks.
+* One unit each at 0.7 mA, a third of the peak-fT density.  Two units at half
+* the density give less gain, because rb Cbc per area is fixed while fT rises
+* with density.
 xq1   c1   b1   ei1  vss  npn13G2  Nx=1
 xq2   c2   b2   ei2  vss  npn13G2  Nx=1
 xq3   c3   b3   ei3  vss  npn13G2  Nx=1
@@ -75,16 +76,16 @@ xw3   b3   vss  cparasitic  c=5f
 xw4   c1   vss  cparasitic  c=5f
 xw5   c2   vss  cparasitic  c=5f
 xw6   c3   vss  cparasitic  c=5f
-xw7   e1   vss  cparasitic  c=5f
-xw8   e2   vss  cparasitic  c=2f
-xw9   e3   vss  cparasitic  c=2f
-xw15  ei1  vss  cparasitic  c=2f
-xw16  ei2  vss  cparasitic  c=2f
-xw17  ei3  vss  cparasitic  c=2f
-xw10  vc1  vss  cparasitic  c=2f
-xw11  vc2  vss  cparasitic  c=2f
-xw12  vc3  vss  cparasitic  c=2f
-xw13  vb   vss  cparasitic  c=2f
-xw14  br   vss  cparasitic  c=2f
+xw7   ei1  vss  cparasitic  c=5f
+xw8   ei2  vss  cparasitic  c=5f
+xw9   ei3  vss  cparasitic  c=5f
+xw10  e1   vss  cparasitic  c=5f
+xw11  e2   vss  cparasitic  c=5f
+xw12  e3   vss  cparasitic  c=5f
+xw13  vc1  vss  cparasitic  c=2f
+xw14  vc2  vss  cparasitic  c=2f
+xw15  vc3  vss  cparasitic  c=2f
+xw16  vb   vss  cparasitic  c=2f
+xw17  br   vss  cparasitic  c=2f
 
 .ends lna_core

@@ -10,7 +10,11 @@ The specification asks for S21 of at least 15 dB at 140 GHz at typical
 (s21_band). Neither is met by the schematic. Three attempts are recorded
 below, each run with the netlist in ngspice at the three corners of the
 locked limits (sp_on, schematic, wire loads and 5 pH emitter grounds
-included). The best figure of the design as built is in signoff/pending.
+included). The design as built, with R_E bypassed by 1.5 pF in every stage,
+L_E of 10 pH, a 0.5 pF input block and networks fitted again, gives
+13.73 dB at 140 GHz at tt, and a band minimum of 11.37 dB at tt and 6.89 dB
+at slow_cold (``make test``, schematic). These figures stand in
+signoff/pending.
 
 2. Analysis
 ===========

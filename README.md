@@ -31,18 +31,18 @@ loads and no layout. Rows marked open stand in signoff/pending.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| S21 at 140 GHz, typical | at least 15 dB | 13.75 dB | | | open |
-| S21, least from 130 to 150 GHz | at least 12 dB | 11.38 dB | 6.90 dB | 16.12 dB | open |
-| S11, greatest from 130 to 150 GHz | at most -7 dB | -12.25 dB | -14.14 dB | -8.46 dB | met |
-| Noise figure at 140 GHz | at most 10 dB | 6.48 dB | 6.88 dB | 6.22 dB | met |
+| S21 at 140 GHz, typical | at least 15 dB | 13.73 dB | | | open |
+| S21, least from 130 to 150 GHz | at least 12 dB | 11.37 dB | 6.89 dB | 16.10 dB | open |
+| S11, greatest from 130 to 150 GHz | at most -7 dB | -12.28 dB | -14.15 dB | -8.49 dB | met |
+| Noise figure at 140 GHz | at most 10 dB | 6.48 dB | 6.88 dB | 6.23 dB | met |
 | mu, least from 1 to 300 GHz, enabled | above 1 | 1.00003 | 1.00003 | 1.00004 | met |
 | mu, least from 1 to 300 GHz, disabled | above 1 | 1.00003 | 1.00003 | 1.00003 | met |
 | DC power, settled | at most 4 mW at tt | 3.28 mW | 2.35 mW | 4.46 mW | met |
 | Supply current error 50 ns after enable | at most 2 % | 0.010 % | 0.006 % | 0.029 % | met |
 | Supply current, disabled, 85 C | at most 2 uA | 0.089 uA | 0.020 uA | 0.377 uA | met |
 | Model S21 against transistors | within 0.5 dB | | | | open (no model) |
-| S21 at 140 GHz, stretch | at least 15 dB | 13.75 dB | 9.24 dB | 18.58 dB | missed (stretch) |
-| Noise figure at 140 GHz, stretch | at most 8 dB | 6.48 dB | 6.88 dB | 6.22 dB | met (stretch) |
+| S21 at 140 GHz, stretch | at least 15 dB | 13.73 dB | 9.23 dB | 18.56 dB | missed (stretch) |
+| Noise figure at 140 GHz, stretch | at most 8 dB | 6.48 dB | 6.88 dB | 6.23 dB | met (stretch) |
 | Stage currents, sigma/mean, 20 samples | reported | 12.2 %, 11.6 %, 10.2 % | | | reported |
 | vdd less the iref pin (own row) | at least 0.15 V | 0.312 V | 0.159 V | 0.476 V | met |
 | Base-collector voltage, stages 1 to 3 (own rows) | -0.15 V to 0.3 V | +0.022 V | +0.130 V | -0.097 V | met |
