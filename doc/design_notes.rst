@@ -32,7 +32,10 @@ fitted amplifier reaches 13.7 dB. The stage's maximum available gain in
 place is 7.2 dB, and the stub that tunes each collector has a parallel loss
 resistance comparable with the optimum collector load, so each interstage
 network costs 2 to 3 dB. Three attempts and the analysis are in
-doc/attempts/gain.rst. The rows gain_typ and s21_band stay open.
+doc/attempts/gain.rst. The wire load estimate weighs heavily, because 5 fF is more than half of a
+collector's capacitance. With 2 fF on the RF nodes a fit reaches 15.08 dB,
+so the drawn core decides gain_typ. The rows gain_typ and s21_band stay
+open.
 
 1.3 Regenerative emitter degeneration dropped
 ---------------------------------------------

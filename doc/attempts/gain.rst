@@ -121,6 +121,15 @@ a plain RF short, and R_E kept only for its DC degeneration.
 6. What would close the rows
 ============================
 
+The planned wire load of 5 fF on every RF node is more than half of a
+collector's 8.5 fF, and the stub that tunes it sets the loss. With 2 fF on
+the RF nodes and the networks fitted again for gain at tt (design/tune_match.py,
+400 evaluations, a scratch copy of the schematic), S21 at 140 GHz reaches
+15.08 dB at tt, with S11 of -14.3 dB, while the band minimum stays at
+12.9 dB at tt and 8.6 dB at slow_cold. The drawn and extracted core decides
+which figure holds, so gain_typ stays open until then, and s21_band at
+slow_cold stays out of reach either way.
+
 Each of the following changes the specification or the architecture and is
 not taken here: inductors and lines with a Q well above 15 (the loss of the
 stub sets the limit), a fourth stage (4.2 mW with its
