@@ -205,7 +205,8 @@ tt and 5.4 dB at slow_cold. The gain bound of the first plan (19.7 dB for
 three stages) assumed much lower network loss. With a Q of 15 the stub at
 each collector has a parallel loss resistance close to the optimum collector
 load, so each interstage network costs 2 to 3 dB, and the three-stage S21 at
-140 GHz at tt stays near 14 dB (doc/attempts/gain.rst).
+140 GHz at tt stays near 14 dB with the planned 5 fF wire loads
+(doc/attempts/gain.rst).
 
 The emitter ground of stages 2 and 3 was swept in sp_on and kick at tt and
 fast_hot (schematic). S21 at 140 GHz at tt is 14.13, 13.90, 13.67 and
