@@ -6,7 +6,7 @@ CONFIG  := signoff/lna.toml
 BENCHES := sp_on sp_off noise wake off bias kick
 PYTHON  ?= python3
 
-.PHONY: bench test signoff pytest stage-gain match plots clean
+.PHONY: bench test signoff pytest stage-gain cascade match plots clean
 
 # ------------------------------------------------------------------------------
 # Main job: every bench at the typical corner
@@ -38,6 +38,9 @@ pytest:
 # ------------------------------------------------------------------------------
 stage-gain:
 	$(PYTHON) design/stage_gain.py
+
+cascade:
+	$(PYTHON) design/match_design.py
 
 match:
 	$(PYTHON) design/tune_match.py --evaluations 800 --write

@@ -10,11 +10,16 @@ fits the same values on the whole ngspice netlist.
 """
 
 import argparse
+import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 import numpy as np
 from scipy.optimize import differential_evolution
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import tune_match  # noqa: E402
 
 QUAL, Z0_LINE, FQ = 15.0, 60.0, 140e9
 NAMES = ["in.lline", "in.lbase", "in.lemit", "in.wblk",
@@ -32,6 +37,18 @@ def read_ports(path):
     s3 = np.array(values[:9]).T.reshape(-1, 3, 3)
     s2 = np.array(values[9:]).T.reshape(-1, 2, 2)
     return frequency, s3, s2
+
+
+def measure_ports(corner, folder):
+    """Runs design/stage_ports.sp at one corner and returns its data file."""
+    deck = (tune_match.ROOT / "design/stage_ports.sp").read_text().split("\n", 1)[1]
+    deck = deck.replace("../cells/lna_core.spice", str(tune_match.ROOT / "cells/lna_core.spice"))
+    (folder / "ports.sp").write_text(f"stage_ports {corner}\n{tune_match.header(corner)}\n{deck}")
+    done = subprocess.run(["ngspice", "-b", "ports.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
+    path = folder / "stage_ports.txt"
+    if done.returncode or not path.exists():
+        raise SystemExit(f"stage_ports failed at {corner}:\n{done.stdout[-1500:]}{done.stderr[-1500:]}")
+    return path.rename(folder / f"ports_{corner}.txt")
 
 
 def s_to_y(s, z0=50.0):
@@ -92,13 +109,18 @@ def cascade(values, frequency, y3, y2):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("ports", nargs=3, help="stage_ports data at tt, slow_cold and fast_hot")
+    parser.add_argument("ports", nargs="*", help="stage_ports data at tt, slow_cold and fast_hot (default: run it)")
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--generations", type=int, default=200)
     arguments = parser.parse_args()
 
+    if arguments.ports and len(arguments.ports) != 3:
+        parser.error("give the data of all three corners, or none")
+    scratch = Path(tempfile.mkdtemp(prefix="stage_ports_"))
+    tune_match.spiceinit(scratch)
+    paths = arguments.ports or [measure_ports(corner, scratch) for corner in ("tt", "slow_cold", "fast_hot")]
     corners = []
-    for path in arguments.ports:
+    for path in paths:
         frequency, s3, s2 = read_ports(path)
         band = (frequency >= 125e9 - 1) & (frequency <= 155e9 + 1)
         corners.append((frequency[band], s_to_y(s3[band]), s_to_y(s2[band])))

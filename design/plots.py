@@ -25,17 +25,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = tune_match.ROOT
-CELLS = ["lna_core", "lna_switch", "lna_match_in", "lna_match_12", "lna_match_23", "lna_match_out"]
 COLOURS = {"tt": "tab:blue", "slow_cold": "tab:orange", "fast_hot": "tab:red"}
-
-
-def deck(bench, corner, control):
-    body = (ROOT / "benches" / bench).read_text().split("\n", 1)[1].split(".control")[0]
-    body = body.replace("../cells/lna_top.spice", str(ROOT / "cells/lna_top.spice"))
-    for name in ("harness.spice", "sp_fixture.spice"):
-        body = body.replace(f".include {name}", f".include {ROOT / 'benches' / name}")
-    cells = "\n".join(f".include {ROOT / 'cells' / cell}.spice" for cell in CELLS)
-    return f"plot {bench} {corner}\n{tune_match.header(corner)}\n{cells}\n{body}\n.control\n{control}\n.endc\n.end\n"
 
 
 def run(text, folder, data):
@@ -58,12 +48,12 @@ def main():
         folder = Path(scratch)
         tune_match.spiceinit(folder)
         for corner, colour in COLOURS.items():
-            sp = run(deck("sp_on.sp", corner, "sp lin 191 100e9 190e9\nwrdata sp.dat db(s_2_1) db(s_1_1)"), folder, "sp.dat")
+            sp = run(tune_match.bench_deck("sp_on.sp", corner, ROOT / "cells", "sp lin 191 100e9 190e9\nwrdata sp.dat db(s_2_1) db(s_1_1)"), folder, "sp.dat")
             gain.plot(sp[:, 0] / 1e9, sp[:, 1], color=colour, label=corner)
             match.plot(sp[:, 0] / 1e9, sp[:, 3], color=colour, label=corner)
             control = ("noise v(rfout) vsrc lin 31 120e9 160e9\nsetplot noise1\n"
                        "let nf = 10*log10(1 + inoise_spectrum^2/(4*1.380649e-23*290*50))\nwrdata nf.dat nf")
-            nf = run(deck("noise.sp", corner, control), folder, "nf.dat")
+            nf = run(tune_match.bench_deck("noise.sp", corner, ROOT / "cells", control), folder, "nf.dat")
             noise.plot(nf[:, 0] / 1e9, nf[:, 1], color=colour, label=corner)
     for axis, title, limit in ((gain, "S21 (dB)", (15, 12)), (match, "S11 (dB)", (-7, -7))):
         axis.axvspan(130, 150, color="0.9")

@@ -17,6 +17,7 @@ import re
 import subprocess
 import sys
 import tempfile
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -28,13 +29,10 @@ STDCELL = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13
 OSDI = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice/osdi")
 
 # ------------------------------------------------------------------------------
-# Corners, as in the locked limits
+# Corners, read from the locked limits
 # ------------------------------------------------------------------------------
-CORNERS = {
-    "tt":        dict(process="tt", vdd=1.2,  temp=27,  res="typ", cap="typ", hbt="typ"),
-    "slow_cold": dict(process="ss", vdd=1.08, temp=-20, res="wcs", cap="wcs", hbt="wcs"),
-    "fast_hot":  dict(process="ff", vdd=1.32, temp=85,  res="bcs", cap="bcs", hbt="bcs"),
-}
+with open(ROOT / "signoff/lna.limits.toml", "rb") as limits:
+    CORNERS = {corner.pop("name"): corner for corner in tomllib.load(limits)["corner"]}
 
 # ------------------------------------------------------------------------------
 # Tuned values: cell, parameter
@@ -48,6 +46,7 @@ TUNED = [
 UNITS = {"p": 1e-12, "u": 1e-6}
 LIMITS = {"l": (2e-12, 300e-12), "w": (2.5e-6, 40e-6)}
 FIGURES = ("s21_min_db", "s11_max_db", "s21_140_db", "mu_min_q140")
+CELLS = ["lna_core", "lna_switch", "lna_match_in", "lna_match_12", "lna_match_23", "lna_match_out"]
 
 
 def header(corner):
@@ -79,20 +78,38 @@ def with_values(texts, values):
     return texts
 
 
+def bench_deck(bench, corner, cells, control=None, segments=True):
+    """A bench as a standalone deck: kit models, the given cell files, whole paths.
+
+    control replaces the bench's own .control block and all that follows it.
+    Without segments the segmented mu sweeps are left out.
+    """
+    body = (ROOT / "benches" / bench).read_text().split("\n", 1)[1]
+    if control is not None:
+        body = body.split(".control")[0] + f".control\n{control}\n.endc\n.end\n"
+    if not segments:
+        body = body.replace(".include mu_segments.spice\n", "")
+
+    def place(match):
+        indent, name = match[1], match[2]
+        path = Path(cells) / "lna_top.spice" if name == "../cells/lna_top.spice" else ROOT / "benches" / name
+        return f"{indent}.include {path}"
+
+    body = re.sub(r"(?m)^(\s*)\.include (\S+)", place, body)
+    includes = "\n".join(f".include {Path(cells) / cell}.spice" for cell in CELLS)
+    return f"{bench} {corner}\n{header(corner)}\n{includes}\n{body}"
+
+
 def simulate(texts, corner, folder):
     folder = Path(folder)
     for cell, text in texts.items():
         (folder / f"{cell}.spice").write_text(text)
-    # The segmented mu sweeps are left out here, and judged in the bench itself.
-    bench = (ROOT / "benches/sp_on.sp").read_text().split("\n", 1)[1]
-    bench = bench.split("set first")[0] + ".endc\n.end\n"
-    bench = bench.replace("../cells/lna_top.spice", str(folder / "lna_top.spice"))
-    for name in ("harness.spice", "sp_fixture.spice"):
-        bench = bench.replace(f".include {name}", f".include {ROOT / 'benches' / name}")
-    cells = "\n".join(f".include {folder / cell}.spice" for cell in texts if cell != "lna_top")
-    (folder / "deck.sp").write_text(f"tune {corner}\n{header(corner)}\n{cells}\n{bench}")
+    # The segmented mu sweeps are judged in the bench itself, not in the fit.
+    (folder / "deck.sp").write_text(bench_deck("sp_on.sp", corner, folder, segments=False))
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
     found = dict(re.findall(r"(?m)^(\w+)\s+=\s+(\S+)", done.stdout))
+    if done.returncode or re.search(r"(?mi)^\s*error", done.stdout + done.stderr):
+        raise RuntimeError(f"ngspice failed at {corner}:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
     try:
         return {name: float(found[name]) for name in FIGURES}
     except (KeyError, ValueError):
@@ -120,8 +137,7 @@ def main():
     parser.add_argument("--write", action="store_true")
     arguments = parser.parse_args()
 
-    names = ["lna_match_in", "lna_match_12", "lna_match_23", "lna_match_out", "lna_core", "lna_switch", "lna_top"]
-    texts = {name: (ROOT / f"cells/{name}.spice").read_text() for name in names}
+    texts = {name: (ROOT / f"cells/{name}.spice").read_text() for name in CELLS + ["lna_top"]}
     start = read_values(texts)
     folders = {corner: tempfile.mkdtemp(prefix=f"tune_{corner}_") for corner in CORNERS}
     for folder in folders.values():

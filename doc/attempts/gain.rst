@@ -79,7 +79,8 @@ every series line, a free line impedance from 30 to 90 ohm, and a free
 emitter inductance in every stage (5 to 60 pH). Differential evolution
 (seed 1, 300 to 400 generations) put every added capacitor at its lower
 bound and every emitter inductance at 5 pH, and the bound stayed at
-14.3 dB. The best of these networks, put into the cells and fitted again on
+14.3 dB. This wider search ran as a scratch variant of
+design/match_design.py, which is not kept. The best of these networks, put into the cells and fitted again on
 the netlist, gave 13.5 dB before and 13.7 dB after fitting at tt, as in
 attempt 1. The topology is not what limits the gain.
 

@@ -88,8 +88,9 @@ signoff/, then the project's own tests):
 
 `.ci/run` installs what the tests use and calls `make test`. Design jobs
 outside CI are `make stage-gain` (one stage's available and unilateral gain,
-doc/stage_gain.csv), `make match` (fits the match cells on the netlist) and
-`make plots` (doc/img/).
+doc/stage_gain.csv), `make cascade` (a first fit of the networks on a cascade
+of measured stage S-parameters), `make match` (fits the match cells on the
+netlist) and `make plots` (doc/img/).
 
 ## 5. Tools
 
