@@ -25,8 +25,9 @@ xdut   rfin   rfout vdd   0     iref  en    lna_top
 * Kicks
 * ------------------------------------------------------------------------------
 * A 3 ps current pulse into each base excites every mode that a loop through
-* that base can hold, from the bias loops up to 300 GHz.  The pulses are
-* staggered, so each base starts its own response.
+* that base can hold.  The 4 ns run resolves modes above about 1 GHz, and
+* slower ones show in wake.  The pulses are staggered, so each base starts
+* its own response.
 ikick1 0      xdut.b1  pulse(0 200u 100p 1p 1p 1p 10n)
 ikick2 0      xdut.b2  pulse(0 200u 110p 1p 1p 1p 10n)
 ikick3 0      xdut.b3  pulse(0 200u 120p 1p 1p 1p 10n)

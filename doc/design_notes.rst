@@ -133,7 +133,16 @@ first gave a figure for a run of 0.5 us as readily as for 1.1 us. It now
 prints an error and no figure when the run ends early, and a test holds it
 to that.
 
-2.9 Errors behind exit 0
+2.9 Network fit ran the segmented sweeps
+----------------------------------------
+
+The fit cut sp_on at a line that had moved into mu_segments.spice, so every
+evaluation still ran the five segment sweeps and closed the deck with an
+extra ``.endc``, which ngspice only warned about. The fit now builds its
+deck with one function shared with the plots, leaves the segments out on
+purpose, and fails on any ngspice error.
+
+2.10 Errors behind exit 0
 ------------------------
 
 ``ngspice -b`` exits 0 after a deck error. The stage-gain job fails on any
