@@ -22,12 +22,14 @@ xq3   c3   b3   ei3  vss  npn13G2  Nx=1
 * (0.8 ohm at 140 GHz), so the emitters see only L_E or the ground strap.
 * A smaller C_E lifts the stage gain by regeneration, but leaves stages 2
 * and 3 with K below 1 across the band at fast_hot, so it is not used.
+* C_E is a strip behind its HBT, 11.2 um by 89 um, with its bottom plate on
+* the emitter and its top plate on the e port.
 xre1  ei1  e1   vss  rsil      w=2u   l=4.5u  b=0
-xce1  ei1  e1   cap_cmim  w=32u  l=32u
+xce1  e1   ei1  cap_cmim  w=11.2u  l=89u
 xre2  ei2  e2   vss  rsil      w=2u   l=4.5u  b=0
-xce2  ei2  e2   cap_cmim  w=32u  l=32u
+xce2  e2   ei2  cap_cmim  w=11.2u  l=89u
 xre3  ei3  e3   vss  rsil      w=2u   l=4.5u  b=0
-xce3  ei3  e3   cap_cmim  w=32u  l=32u
+xce3  e3   ei3  cap_cmim  w=11.2u  l=89u
 
 * ------------------------------------------------------------------------------
 * Replica
@@ -49,43 +51,37 @@ xrb3  vb   b3   vss  rppd  w=0.5u  l=9.35u  b=0
 * ------------------------------------------------------------------------------
 * Collector feeds
 * ------------------------------------------------------------------------------
-* 0.7 mA through R_C drops 0.34 V, so vbc is about +0.02 V at 1.2 V and 27 C.
-* A PTAT reference makes this drop track the fall of vbe with temperature.
-xrc1  vdd  vc1  vss  rppd  w=1u    l=1.70u  b=0
-xrc2  vdd  vc2  vss  rppd  w=1u    l=1.70u  b=0
-xrc3  vdd  vc3  vss  rppd  w=1u    l=1.70u  b=0
+* About 548 ohm, and with the 18 ohm feed resistor of each match cell 0.39 V
+* at 0.7 mA, so vbc is about +0.08 V at 1.2 V and 27 C.  That is 40 mV more
+* forward than first planned, which centres vbc in its window with mismatch
+* at slow_cold and fast_hot.  A PTAT reference makes this drop track the fall
+* of vbe with temperature.  Drawn 2 um wide, so each head takes eight cuts.
+xrc1  vdd  vc1  vss  rppd  w=2u    l=3.95u  b=0
+xrc2  vdd  vc2  vss  rppd  w=2u    l=3.95u  b=0
+xrc3  vdd  vc3  vss  rppd  w=2u    l=3.95u  b=0
 
 * ------------------------------------------------------------------------------
 * Bypass
 * ------------------------------------------------------------------------------
-* C_C of 1.8 pF is the stub's RF ground, 0.6 ohm at 140 GHz, and settles
-* with R_C in about 1 ns.  C_B holds vb and charges from iref in 2.5 ns.
-xcc1  vc1  vss  cap_cmim  w=34u  l=34u
-xcc2  vc2  vss  cap_cmim  w=34u  l=34u
-xcc3  vc3  vss  cap_cmim  w=34u  l=34u
-xcb   vb   vss  cap_cmim  w=36u  l=36u
-xcd   vdd  vss  cap_cmim  w=50u  l=50u
+* Every bypass is a strip of the C_E size with its top plate on vss, under the
+* core's ground plane.  C_C (1.5 pF) is the stub's RF ground, 0.8 ohm at
+* 140 GHz, and settles with R_C in under 1 ns.  C_B holds vb and charges from
+* iref in 2 ns.  Four strips bypass vdd.
+xcc1  vss  vc1  cap_cmim  w=11.2u  l=89u
+xcc2  vss  vc2  cap_cmim  w=11.2u  l=89u
+xcc3  vss  vc3  cap_cmim  w=11.2u  l=89u
+xcb   vss  vb   cap_cmim  w=11.2u  l=89u
+xcd1  vss  vdd  cap_cmim  w=11.2u  l=89u
+xcd2  vss  vdd  cap_cmim  w=11.2u  l=89u
+xcd3  vss  vdd  cap_cmim  w=11.2u  l=89u
+xcd4  vss  vdd  cap_cmim  w=11.2u  l=89u
 
 * ------------------------------------------------------------------------------
-* Estimated wire loads
+* Dummies
 * ------------------------------------------------------------------------------
-* 5 fF on RF nodes and 2 fF elsewhere, until the drawn core replaces them.
-xw1   b1   vss  cparasitic  c=5f
-xw2   b2   vss  cparasitic  c=5f
-xw3   b3   vss  cparasitic  c=5f
-xw4   c1   vss  cparasitic  c=5f
-xw5   c2   vss  cparasitic  c=5f
-xw6   c3   vss  cparasitic  c=5f
-xw7   ei1  vss  cparasitic  c=5f
-xw8   ei2  vss  cparasitic  c=5f
-xw9   ei3  vss  cparasitic  c=5f
-xw10  e1   vss  cparasitic  c=5f
-xw11  e2   vss  cparasitic  c=5f
-xw12  e3   vss  cparasitic  c=5f
-xw13  vc1  vss  cparasitic  c=2f
-xw14  vc2  vss  cparasitic  c=2f
-xw15  vc3  vss  cparasitic  c=2f
-xw16  vb   vss  cparasitic  c=2f
-xw17  br   vss  cparasitic  c=2f
+* One at each end of the row, so every stage and the replica see the same
+* neighbours.
+xqd1  vss  vss  vss  vss  npn13G2  Nx=1
+xqd2  vss  vss  vss  vss  npn13G2  Nx=1
 
 .ends lna_core

@@ -7,21 +7,64 @@
 
 .subckt lna_top rfin rfout vdd vss iref en fq=140e9
 
+* Drawn paths of the core that its extraction leaves out (layout/lna_core.py
+* prints them): inductance from the drawn straps and stacks, and resistance
+* of the cuts on nets that Magic leaves unresolved at an npn13G2.
+.param lbstrap  = 4.74p    $ base bar up and over to its TopMetal2 port
+.param lcstrap  = 4.59p    $ the same for the collector bar
+.param rbstrap  = 2.36     $ cuts and Metal2 to Metal3 from the base bar to its port
+.param rcstrap  = 2.32     $ the same for the collector bar
+.param lepath  = 5.61p    $ emitter down to the C_E plate and up its neck to the e port
+.param lvc1    = 81.6p    $ vc1 strip down to C_C1, returned in the vss plane
+.param lvc2    = 85.6p    $ the same for vc2
+.param lvc3    = 55.3p    $ the same for vc3, nearer the plane's last finger
+
 xswitch  en    iref  vb    vdd   vss   lna_switch
 xcore    b1    b2    b3    c1    c2    c3    e1    e2    e3
 +        vc1   vc2   vc3   vb    vdd   vss   lna_core
 
-xmin     rfin  b1    e1    vss   lna_match_in   fq={fq}
-xm12     c1    b2    vc1   vss   lna_match_12   fq={fq}
-xm23     c2    b3    vc2   vss   lna_match_23   fq={fq}
-xmout    c3    rfout vc3   vss   lna_match_out  fq={fq}
+xmin     rfin  pb1   pe1   vss   lna_match_in   fq={fq}
+xm12     pc1   pb2   mvc1  vss   lna_match_12   fq={fq}
+xm23     pc2   pb3   mvc2  vss   lna_match_23   fq={fq}
+xmout    pc3   rfout mvc3  vss   lna_match_out  fq={fq}
 
-* Emitter ground of stages 2 and 3
-* 5 pH is the estimated via stack and strap from each emitter to the ground
-* plane.  It costs about 0.25 dB a stage, so it is kept in every bench.
-le2      e2    ne2   5p
-re2      ne2   vss   {2*3.14159265*fq*5p/15}
-le3      e3    ne3   5p
-re3      ne3   vss   {2*3.14159265*fq*5p/15}
+* ------------------------------------------------------------------------------
+* Base and collector straps
+* ------------------------------------------------------------------------------
+lsb1     b1    nb1   {lbstrap}
+rsb1     nb1   pb1   {rbstrap + 2*3.14159265*fq*lbstrap/15}
+lsb2     b2    nb2   {lbstrap}
+rsb2     nb2   pb2   {rbstrap + 2*3.14159265*fq*lbstrap/15}
+lsb3     b3    nb3   {lbstrap}
+rsb3     nb3   pb3   {rbstrap + 2*3.14159265*fq*lbstrap/15}
+lsc1     c1    nc1   {lcstrap}
+rsc1     nc1   pc1   {rcstrap + 2*3.14159265*fq*lcstrap/15}
+lsc2     c2    nc2   {lcstrap}
+rsc2     nc2   pc2   {rcstrap + 2*3.14159265*fq*lcstrap/15}
+lsc3     c3    nc3   {lcstrap}
+rsc3     nc3   pc3   {rcstrap + 2*3.14159265*fq*lcstrap/15}
+
+* ------------------------------------------------------------------------------
+* Collector feeds
+* ------------------------------------------------------------------------------
+* Each stub has its own RF short in its match cell, so the in-core strip from
+* the vc port to C_C carries only the feed.  Its wire resistance is in the
+* extraction.
+lvc1     mvc1  vc1   {lvc1}
+lvc2     mvc2  vc2   {lvc2}
+lvc3     mvc3  vc3   {lvc3}
+
+* ------------------------------------------------------------------------------
+* Emitter paths
+* ------------------------------------------------------------------------------
+* Stage 1 continues into L_E of the input network.
+lse1     e1    ne1   {lepath}
+rse1     ne1   pe1   {2*3.14159265*fq*lepath/15}
+
+* Stages 2 and 3 are grounded right at their e ports.
+le2      e2    ne2   {lepath}
+re2      ne2   vss   {2*3.14159265*fq*lepath/15}
+le3      e3    ne3   {lepath}
+re3      ne3   vss   {2*3.14159265*fq*lepath/15}
 
 .ends lna_top

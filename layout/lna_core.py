@@ -1,0 +1,586 @@
+# ==============================================================================
+# lna_core.py : draws the three-stage HBT core
+# ==============================================================================
+# klayout -zz -r layout/lna_core.py -rd output=build/gds/lna_core.gds, with
+# KLAYOUT_PATH at the kit's klayout folder so that the SG13_dev PCells load.
+
+import math
+import os
+import sys
+
+import pya
+
+PDK_ROOT   = os.environ.get("PDK_ROOT", "/opt/pdk")
+PRIMITIVES = f"{PDK_ROOT}/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds"
+
+# ------------------------------------------------------------------------------
+# Layers and rules
+# ------------------------------------------------------------------------------
+METALS = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0), 7: (134, 0)}
+VIAS   = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0), 6: (133, 0)}
+CONT   = (6, 0)
+GRID   = 0.005
+
+# level: cut size, cut space, wider space inside arrays of more than 3 by 3
+VIA_SIZE  = {1: 0.19, 2: 0.19, 3: 0.19, 4: 0.19, 5: 0.42, 6: 0.90}
+VIA_SPACE = {1: 0.22, 2: 0.22, 3: 0.22, 4: 0.22, 5: 0.42, 6: 1.06}
+VIA_WIDE  = {1: 0.29, 2: 0.29, 3: 0.29, 4: 0.29, 5: 0.42, 6: 1.06}
+
+# metal landing of each level in a stack: small ones for DC, wide arrays
+# where current or RF flows
+THIN = {1: 0.40, 2: 0.40, 3: 0.40, 4: 0.40, 5: 0.62, 6: 1.90, 7: 2.00}
+WIDE = {1: 1.73, 2: 1.73, 3: 1.73, 4: 1.73, 5: 1.46, 6: 2.10, 7: 2.00}
+# enclosure of a via level by the metal below and above it
+ENCLOSURE = {1: (0.05, 0.05), 2: (0.05, 0.05), 3: (0.05, 0.05), 4: (0.05, 0.05), 5: (0.10, 0.42), 6: (0.50, 0.50)}
+
+# ------------------------------------------------------------------------------
+# Floorplan
+# ------------------------------------------------------------------------------
+# One row in signal order, every port on the top edge (y = 0), the MIM strips
+# behind the row.  x is from the column centre, y from the top edge.
+PITCH   = 16.0
+ROLES   = ["dummy", "replica", "q1", "q2", "q3", "dummy"]
+Y_Q     = -5.9                    # emitter centre of every HBT
+PAD_Y   = -1.0                    # port centre
+PORT_X  = {"b": -4.0, "e": 0.0, "c": 4.0, "vc": 8.0}
+BAND_Y  = (-3.9, -3.0)            # base and collector routes over to the ports
+PORT_LOW = -3.9                   # bottom of a base or collector port stack
+B_VIAS  = (-1.0, -2.96)           # TopVia2 rows of a base or collector port
+E_VIAS  = (-1.0, -2.96, -4.92)    # TopVia2 rows of an e port
+NECK    = 0.95                    # half width of the TopMetal1 neck to e, one TopVia2 wide
+
+CAP_W   = 11.2                    # MIM strips of 1.5 pF, long and narrow; at this
+CAP_L   = 89.0                    # width the PCell's plate leaves room for a vc feed
+BAND1   = -9.8                    # top of a strip right behind its HBT
+BAND1B  = -16.6                   # top of C_B, clear of the replica's straps
+BAND2   = BAND1 - CAP_L - 6.4     # top of the second band of strips
+
+RB_X, RB_Y0 = -6.0, -11.98        # R_B body corner: top head level with the straps
+RE_X, RE_Y0 = 7.3, -15.0          # R_E turned 90 degrees, e head in the column gap
+RC_X        = 7.0                 # R_C body corner, under the collector strip
+RC_Y0       = BAND2 - CAP_L - 8.0
+
+VB_RAIL  = (-12.46, -12.06)             # Metal2, R_B feet
+VSS_RAIL = (-15.80, -15.50)             # Metal1, ring taps
+VDD_RAIL = (RC_Y0 - 4.0, RC_Y0 - 1.0)   # TopMetal2
+HANDOVER = BAND2 + 3.2                  # vc feeds step down from TopMetal2 to TopMetal1
+VC_STRIP = 3.0                          # half width of a vc strip below the ports
+PLANE_W  = 13.0                         # vss plane fingers, under the 30 um slit width
+
+# npn13G2 turned by 270 degrees: base bar left, collector bar right, emitter
+# in the middle on Metal2, substrate ring of Activ around it.
+BASE_BAR = (-1.26, -0.975, -1.02, 0.975)
+COLL_BAR = (1.01, -0.925, 1.25, 0.925)
+BASE_PAD = (-2.41, -0.975, -1.02, 0.975)    # Metal1 widened from the bar inside the ring
+COLL_PAD = (1.01, -0.925, 2.86, 0.925)
+BASE_M2  = (-2.41, -0.975, -1.025, 0.975)   # Metal2, 0.24 um from the emitter
+COLL_M2  = (1.01, -0.925, 2.86, 0.925)
+BASE_M3  = (-2.41, -0.975, -1.60, 0.975)    # Metal3 beside it, kept off the emitter stack
+COLL_M3  = (1.60, -0.925, 2.86, 0.925)
+EMITTER  = (-0.785, -0.925, 0.77, 0.925)
+EMIT_TOP = (-1.36, -2.0, 1.36, 1.7)          # Metal3 to Metal5 over the emitter, 0.24 um off the routes
+RING_OUT = (-3.13, -3.15, 3.58, 3.15)
+RING_IN  = (-2.63, -2.65, 3.08, 2.65)
+
+LINE_PH_PER_UM = 0.4              # 60 ohm line of the match cells
+
+# Resistance of one cut (ohm) and of Metal2 (ohm per square), from the kit's
+# typical extraction stack (sg13g2_typ.itf)
+CUT_OHM = {1: 9.0, 2: 9.0, 3: 9.0, 4: 9.0, 5: 2.2, 6: 1.1}
+METAL2_OHM = 0.088
+
+# Centre heights above Activ (um), from the kit's 2.5D stack (sg13g2_beol.lyd25)
+STACK_Z = {"Metal1": 1.25, "Metal2": 2.245, "Metal3": 3.275, "Metal5": 5.335, "TopMetal1": 7.43, "TopMetal2": 12.73}
+
+# ------------------------------------------------------------------------------
+# Drawing helpers
+# ------------------------------------------------------------------------------
+layout = pya.Layout()
+layout.technology_name = "sg13g2"
+layout.dbu = 0.001
+top = layout.create_cell("lna_core")
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def box(spec, x1, y1, x2, y2):
+    x1, y1, x2, y2 = snap(x1), snap(y1), snap(x2), snap(y2)
+    top.shapes(layout.layer(*spec)).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def metal(level, x1, y1, x2, y2):
+    box(METALS[level], x1, y1, x2, y2)
+
+
+def fit(length, size, space):
+    return max(1, int((length + space + 1e-6) // (size + space)))
+
+
+def vias(level, x1, y1, x2, y2):
+    """As many cuts of one level as fit in the box, centred."""
+    size, space = VIA_SIZE[level], VIA_SPACE[level]
+    columns, rows = fit(x2 - x1, size, space), fit(y2 - y1, size, space)
+    row_space = space
+    if columns > 3 and rows > 3:
+        # the wider space is needed in one direction only
+        row_space = VIA_WIDE[level]
+        rows = fit(y2 - y1, size, row_space)
+    x0 = snap((x1 + x2) / 2 - (columns * size + (columns - 1) * space) / 2)
+    y0 = snap((y1 + y2) / 2 - (rows * size + (rows - 1) * row_space) / 2)
+    for i in range(columns):
+        for j in range(rows):
+            x, y = x0 + i * (size + space), y0 + j * (size + row_space)
+            box(VIAS[level], x, y, x + size, y + size)
+    return columns * rows
+
+
+def stack(x, y, low, high, landing=THIN):
+    """Via stack from metal low to metal high, each level filled with cuts.
+
+    Returns the resistance of its cuts.
+    """
+    for level in range(low, high + 1):
+        half = landing[level] / 2
+        metal(level, x - half, y - half, x + half, y + half)
+    ohms = 0.0
+    for level in range(low, high):
+        below, above = ENCLOSURE[level]
+        half = min(landing[level] / 2 - below, landing[level + 1] / 2 - above)
+        ohms += CUT_OHM[level] / vias(level, x - half, y - half, x + half, y + half)
+    return ohms
+
+
+def pad_stack(pad, low, high):
+    """A resistor head widened to a pad, with cuts from metal low to metal high."""
+    x1, y1, x2, y2 = pad
+    for level in range(low, high + 1):
+        metal(level, x1, y1, x2, y2)
+    for level in range(low, high):
+        below, above = ENCLOSURE[level]
+        inset = max(below, above)
+        vias(level, x1 + inset, y1 + inset, x2 - inset, y2 - inset)
+
+
+def label(level, name, x, y):
+    number = METALS[level][0]
+    top.shapes(layout.layer(number, 25)).insert(pya.DText(name, pya.DTrans(pya.DVector(x, y))))
+    box((number, 2), x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+
+
+def pcell(name, **params):
+    cell = layout.create_cell(name, "SG13_dev", params)
+    if cell is None:
+        sys.exit(f"lna_core.py: the kit's {name} PCell did not load; KLAYOUT_PATH must hold the kit's klayout folder")
+    return cell
+
+
+def place(cell, x, y, rotation=0):
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DCplxTrans(1.0, rotation, False, x, y)))
+
+
+def heads(cell, x, y, rotation=0):
+    """Metal1 heads of a placed resistor, in the cell's own order (bottom first)."""
+    turn = pya.DCplxTrans(1.0, rotation, False, x, y)
+    found = sorted((shape.dbox for shape in cell.shapes(layout.layer(8, 0)).each()), key=lambda b: b.bottom)
+    return [tuple(getattr(turn * b, side) for side in ("left", "bottom", "right", "top")) for b in found]
+
+
+def column_x(index):
+    return PITCH / 2 + PITCH * index
+
+
+# ------------------------------------------------------------------------------
+# Kit cells
+# ------------------------------------------------------------------------------
+primitives = pya.Layout()
+primitives.read(PRIMITIVES)
+npn = layout.create_cell("npn13G2")
+npn.copy_tree(primitives.cell("npn13G2"))
+
+rb_cell  = pcell("rppd", w="0.5u", l="9.35u", b="0")
+re_cell  = pcell("rsil", w="2u", l="4.5u", b="0")
+rc_cell  = pcell("rppd", w="2u", l="3.95u", b="0")
+cap_cell = pcell("cmim", w=f"{CAP_W}u", l=f"{CAP_L}u")
+
+# the PCell's TopMetal1 plate lies inside its MIM
+plate = pya.Region(cap_cell.begin_shapes_rec(layout.layer(126, 0))).bbox().to_dtype(layout.dbu)
+TM1_INSET_X, TM1_INSET = plate.left, plate.bottom
+
+
+# ------------------------------------------------------------------------------
+# Transistor column
+# ------------------------------------------------------------------------------
+def ring_tap(x, every_side):
+    """Contacts and Metal1 on the substrate ring.  An active HBT is tapped on
+    the two sides away from its bar pads, which keeps vss off base and
+    collector."""
+    ox1, oy1, ox2, oy2 = RING_OUT
+    ix1, iy1, ix2, iy2 = RING_IN
+    sides = [(ox1, oy1, ox2, iy1), (ox1, iy2, ox2, oy2)]
+    if every_side:
+        sides += [(ox1, iy1, ix1, iy2), (ix2, iy1, ox2, iy2)]
+    for x1, y1, x2, y2 in sides:
+        metal(1, x + x1, Y_Q + y1, x + x2, Y_Q + y2)
+        size, space = 0.16, 0.20
+        horizontal = x2 - x1 > y2 - y1
+        count = int(((x2 - x1 if horizontal else y2 - y1) - 0.3 + space) // (size + space))
+        for k in range(count):
+            offset = 0.15 + k * (size + space)
+            if horizontal:
+                cx, cy = x1 + offset, (y1 + y2) / 2 - size / 2
+            else:
+                cx, cy = (x1 + x2) / 2 - size / 2, y1 + offset
+            box(CONT, x + cx, Y_Q + cy, x + cx + size, Y_Q + cy + size)
+
+
+def bar_to_metal2(x, pad, strap):
+    """Metal1 pad widened from a device bar, its cuts and the Metal2 over it.
+
+    Returns the resistance of the cuts.
+    """
+    x1, y1, x2, y2 = pad
+    metal(1, x + x1, Y_Q + y1, x + x2, Y_Q + y2)
+    cuts = vias(1, x + x1 + 0.05, Y_Q + y1 + 0.05, x + x2 - 0.05, Y_Q + y2 - 0.05)
+    x1, y1, x2, y2 = strap
+    metal(2, x + x1, Y_Q + y1, x + x2, Y_Q + y2)
+    return CUT_OHM[1] / cuts
+
+
+def port_route(x, strap, second, port_x):
+    """Metal2 and Metal3 in parallel from a bar pad up and over to a port stack.
+
+    Returns the resistance of the port stack's cuts.
+    """
+    px = x + port_x
+    half = WIDE[2] / 2
+    landing = (px - half, PORT_LOW, px + half, PAD_Y + 0.9)
+    for level, route in ((2, strap), (3, second)):
+        rx1, ry1, rx2, ry2 = x + route[0], Y_Q + route[1], x + route[2], Y_Q + route[3]
+        for shape in ((rx1, ry1, rx2, BAND_Y[1]), (min(rx1, px - half), BAND_Y[0], max(rx2, px + half), BAND_Y[1]),
+                      landing):
+            metal(level, *shape)
+    rx1, ry1, rx2, ry2 = x + second[0], Y_Q + second[1], x + second[2], Y_Q + second[3]
+    vias(2, rx1 + 0.05, ry1 + 0.05, rx2 - 0.05, ry2 - 0.05)
+    metal(4, *landing)
+    ohms = 0.0
+    for level in (2, 3, 4):
+        ohms += CUT_OHM[level] / vias(level, landing[0] + 0.05, landing[1] + 0.05, landing[2] - 0.05, landing[3] - 0.05)
+    metal(5, *landing)
+    top1 = (px - WIDE[6] / 2, PORT_LOW - 0.05, px + WIDE[6] / 2, PAD_Y + 0.95)
+    metal(6, *top1)
+    ohms += CUT_OHM[5] / vias(5, top1[0] + 0.42, top1[1] + 0.42, top1[2] - 0.42, top1[3] - 0.42)
+    metal(7, px - 1.0, B_VIAS[-1] - 1.0, px + 1.0, 0.0)
+    for y in B_VIAS:
+        cuts = vias(6, px - 0.45, y - 0.45, px + 0.45, y + 0.45)
+    ohms += CUT_OHM[6] / (cuts * len(B_VIAS))
+    return ohms
+
+
+def draw_dummy(x):
+    # every terminal on vss through the ring
+    bar_to_metal2(x, BASE_PAD, BASE_M2)
+    bar_to_metal2(x, COLL_PAD, COLL_M2)
+    metal(2, x + BASE_M2[0], Y_Q + EMITTER[1], x + COLL_M2[2], Y_Q + EMITTER[3])
+    metal(2, x + COLL_M2[0], Y_Q - 0.2, x + RING_OUT[2], Y_Q + 0.2)
+    vias(1, x + RING_IN[2] + 0.05, Y_Q - 0.1, x + RING_OUT[2] - 0.05, Y_Q + 0.1)
+
+
+def e_port(x):
+    """TopMetal1 neck between the base and collector landings, three TopVia2."""
+    metal(6, x - NECK, BAND1 - 1.0, x + NECK, -0.05)
+    metal(7, x - 1.0, E_VIAS[-1] - 0.95, x + 1.0, 0.0)
+    for y in E_VIAS:
+        vias(6, x - 0.45, y - 0.45, x + 0.45, y + 0.45)
+
+
+CUTS = {}
+
+
+def draw_stage(x, role):
+    # base and collector leave on opposite sides, up to the top edge
+    CUTS["b"] = bar_to_metal2(x, BASE_PAD, BASE_M2)
+    CUTS["c"] = bar_to_metal2(x, COLL_PAD, COLL_M2)
+    CUTS["c"] += port_route(x, COLL_M2, COLL_M3, PORT_X["c"])
+    # R_B head into the base route
+    metal(2, x + RB_X, BAND_Y[0], x + RB_X + 0.5, RB_Y0 + 9.78)
+    metal(2, x + RB_X, BAND_Y[0], x + BASE_M2[0], BAND_Y[1])
+    metal(2, x + BASE_M2[0], Y_Q + BASE_M2[1], x + BASE_M2[2], BAND_Y[1])
+
+    # R_B, top head on the base strap, foot on the vb rail
+    place(rb_cell, x + RB_X, RB_Y0)
+    foot, head = heads(rb_cell, x + RB_X, RB_Y0)
+    vias(1, *head)
+    vias(1, *foot)
+
+    # emitter straight up to Metal5: the C_E bottom plate on a stage
+    ex1, ey1, ex2, ey2 = x + EMITTER[0], Y_Q + EMITTER[1], x + EMITTER[2], Y_Q + EMITTER[3]
+    vias(2, ex1 + 0.05, ey1 + 0.05, ex2 - 0.05, ey2 - 0.05)
+    tx1, ty1, tx2, ty2 = x + EMIT_TOP[0], Y_Q + EMIT_TOP[1], x + EMIT_TOP[2], Y_Q + EMIT_TOP[3]
+    for level in (3, 4, 5):
+        metal(level, tx1, ty1, tx2, ty2)
+    for level in (3, 4):
+        vias(level, tx1 + 0.05, ty1 + 0.05, tx2 - 0.05, ty2 - 0.05)
+    if role != "replica":
+        metal(5, tx1, BAND1 + 0.6, tx2, ty2)
+
+    # R_E under the HBT, turned so that its e head sits in the column gap.
+    # Both heads are widened to pads for enough cuts, and the replica copies
+    # every cut, so that stage and replica see the same emitter resistance.
+    place(re_cell, x + RE_X, RE_Y0, 90)
+    e_head, ei_head = heads(re_cell, x + RE_X, RE_Y0, 90)
+    ei_pad = (ei_head[2] - 1.0, ei_head[1] - 0.07, ei_head[2], ei_head[3] + 0.07)
+    e_pad = (e_head[0], e_head[1] - 0.07, e_head[0] + 1.0, e_head[3] + 0.07)
+    pad_stack(ei_pad, 1, 5)
+    pad_stack(e_pad, 1, 5)
+    vias(5, e_pad[0] + 0.1, e_pad[1] + 0.1, e_pad[2] - 0.1, e_pad[3] - 0.1)
+    metal(6, e_pad[0] - 0.13, e_pad[1], e_pad[2] + 0.13, e_pad[3])
+    e_port(x)
+
+    if role == "replica":
+        # emitter plate over to R_E; R_E back up to a neck like a stage's e,
+        # which the top edge ties to vss
+        metal(5, x - 2.2, ei_pad[1], ei_pad[2], ey2)
+        metal(6, x - NECK, e_pad[1], e_pad[2] + 0.13, e_pad[3])
+        metal(6, x - NECK, e_pad[1], x + NECK, BAND1 - 1.0)
+        # collector on vb
+        metal(2, x + PORT_X["c"] - 0.3, VB_RAIL[0], x + PORT_X["c"] + 0.3, PORT_LOW)
+        return
+
+    CUTS["b"] += port_route(x, BASE_M2, BASE_M3, PORT_X["b"])
+    # R_E e pad bridged to the C_E top plate
+    metal(6, x + CAP_W / 2 - TM1_INSET_X - 0.3, e_pad[1], e_pad[2] + 0.13, e_pad[3])
+
+
+def draw_column(index, role):
+    x = column_x(index)
+    place(npn, x, Y_Q, 270)
+    ring_tap(x, role == "dummy")
+    # ring to the vss rail
+    metal(1, x + 0.6, VSS_RAIL[0], x + 1.2, Y_Q + RING_OUT[1])
+    if role == "dummy":
+        draw_dummy(x)
+    else:
+        draw_stage(x, role)
+
+
+# ------------------------------------------------------------------------------
+# MIM strips
+# ------------------------------------------------------------------------------
+# C_E has its top plate on e.  Every bypass strip has its top plate on vss,
+# under one TopMetal2 plane, and its bottom plate on the node it bypasses.
+def strip(x, band):
+    place(cap_cell, x - CAP_W / 2, band - CAP_L)
+
+
+def plate_to_plane(x, top, bottom):
+    """TopVia2 down the middle of a bypass strip's top plate, inside the plane."""
+    vias(6, x - 0.45, bottom + 1.5, x + 0.45, top - 1.1)
+
+
+def bottom_to_top2(x, y):
+    """From a Metal5 bottom plate up to TopMetal2 on a TopMetal1 island."""
+    metal(5, x - 1.0, y - 0.95, x + 1.0, y + 0.95)
+    vias(5, x - 0.9, y - 0.53, x + 0.9, y + 0.53)
+    metal(6, x - 1.05, y - 0.95, x + 1.05, y + 0.95)
+    vias(6, x - 0.45, y - 0.45, x + 0.45, y + 0.45)
+    metal(7, x - 1.0, y - 1.0, x + 1.0, y + 1.0)
+
+
+# ------------------------------------------------------------------------------
+# Core
+# ------------------------------------------------------------------------------
+for index, role in enumerate(ROLES):
+    draw_column(index, role)
+
+x_first, x_last = column_x(0), column_x(len(ROLES) - 1)
+x_replica = column_x(ROLES.index("replica"))
+stages = [column_x(ROLES.index(name)) for name in ("q1", "q2", "q3")]
+right_edge = PITCH * len(ROLES)
+band2_bottom = BAND2 - CAP_L
+
+# rails
+metal(2, x_replica + RB_X, VB_RAIL[0], stages[-1] + RB_X + 0.5, VB_RAIL[1])
+metal(1, 0.0, VSS_RAIL[0], right_edge, VSS_RAIL[1])
+
+# band 1: C_E behind each stage, C_B behind the replica, C_D at the ends
+for x in stages:
+    strip(x, BAND1)
+strip(x_replica, BAND1B)
+for x in (x_first, x_last):
+    strip(x, BAND1)
+
+# C_B bottom plate up to the vb rail beside the replica's collector feed
+bx = x_replica + PORT_X["c"]
+metal(2, bx - 0.3, VB_RAIL[0] - 1.6, bx + 0.3, VB_RAIL[0])
+pad_stack((bx - 0.5, VB_RAIL[0] - 1.6, bx + 0.5, VB_RAIL[0] - 0.6), 2, 5)
+metal(5, bx - 0.5, BAND1B + 0.6, bx + 0.5, VB_RAIL[0] - 0.6)
+
+# vss port over the first dummy, and along the top edge to the replica's
+# emitter return
+metal(1, x_first - 0.5, Y_Q + RING_OUT[3], x_first + 0.5, PAD_Y)
+stack(x_first, PAD_Y, 1, 7, WIDE)
+metal(7, x_first - 1.0, -2.0, x_replica + 1.0, 0.0)
+
+# band 2: C_C behind each stage, C_D at the ends; C_B reaches into it
+for x in stages + [x_first, x_last]:
+    strip(x, BAND2)
+
+for number, x in enumerate(stages, start=1):
+    # vc: down its TopMetal2 strip, onto TopMetal1 between the bands, down the
+    # gap to R_C and the C_C bottom plate
+    vc = x + PORT_X["vc"]
+    metal(7, vc - 1.0, -6.0, vc + 1.0, 0.0)
+    metal(7, vc - VC_STRIP, HANDOVER - 1.93, vc + VC_STRIP, -6.0)
+    # onto the top end of C_C's bottom plate, between the bands
+    island = (x + 0.5, HANDOVER - 1.93, vc + 1.0, HANDOVER + 1.93)
+    metal(7, island[0], island[1], vc + VC_STRIP, island[3])
+    metal(6, *island)
+    vias(6, island[0] + 0.5, island[1] + 0.5, island[2] - 0.5, island[3] - 0.5)
+    metal(5, island[0], BAND2 + 0.6, x + CAP_W / 2 + 0.6, island[3])
+    vias(5, island[0] + 0.42, island[1] + 0.42, x + CAP_W / 2 + 0.5, island[3] - 0.42)
+
+    # R_C from vdd to vc, at the strip's foot, both heads widened to pads
+    place(rc_cell, x + RC_X, RC_Y0)
+    foot, head = heads(rc_cell, x + RC_X, RC_Y0)
+    top_pad = (head[0], head[1], head[2], head[1] + 0.8)
+    foot_pad = (foot[0], foot[3] - 0.8, foot[2], foot[3])
+    pad_stack(top_pad, 1, 5)
+    metal(5, x + 4.0, top_pad[1], top_pad[2], band2_bottom - 0.6)
+    pad_stack(foot_pad, 1, 5)
+    fx, fy = (foot_pad[0] + foot_pad[2]) / 2, (foot_pad[1] + foot_pad[3]) / 2
+    vias(5, foot_pad[0] + 0.1, foot_pad[1] + 0.1, foot_pad[2] - 0.1, foot_pad[3] - 0.1)
+    metal(6, foot_pad[0] - 0.42, fy - 0.95, foot_pad[2] + 0.42, fy + 0.95)
+    vias(6, fx - 0.45, fy - 0.45, fx + 0.45, fy + 0.45)
+    metal(7, fx - 1.0, fy - 1.0, fx + 1.0, fy + 1.0)
+
+# C_D bottom plates joined down the column and on to the vdd rail
+for x in (x_first, x_last):
+    y = VDD_RAIL[1] + 0.5
+    metal(5, x - 1.0, y, x + 1.0, BAND1 - CAP_L - 0.6)
+    bottom_to_top2(x, y)
+metal(7, x_first - 2.0, VDD_RAIL[0], x_last + 2.0, VDD_RAIL[1])
+
+# vss plane: a finger over each column's bypass strips, joined along the top
+# of the second band, and up the first two columns to the port
+plane_top = HANDOVER - 4.0
+plane_bottom = RC_Y0 + 2.5
+half = PLANE_W / 2
+for index in range(len(ROLES)):
+    x = column_x(index)
+    metal(7, x - half, plane_bottom, x + half, plane_top)
+metal(7, x_first - half, plane_top - 4.0, x_last + half, plane_top)
+metal(7, x_first - half, plane_top, x_first + half, -2.0)
+metal(7, x_replica - half, plane_top, x_replica + half, E_VIAS[-1] - 2.95)
+# kept 5 um off the vc3 strip along their long parallel run, up to a second
+# vss pad over the last dummy
+right_finger = stages[-1] + PORT_X["vc"] + VC_STRIP + 5.0
+metal(7, right_finger, plane_top, x_last + half, PAD_Y)
+metal(7, x_last - 1.0, -2.0, x_last + half, 0.0)
+metal(1, x_last - 0.5, Y_Q + RING_OUT[3], x_last + 0.5, PAD_Y)
+stack(x_last, PAD_Y, 1, 7, WIDE)
+for x in stages + [x_first, x_last]:
+    plate_to_plane(x, min(BAND2, plane_top), band2_bottom)
+for x in (x_first, x_last):
+    plate_to_plane(x, BAND1, BAND1 - CAP_L)
+plate_to_plane(x_replica, BAND1B, BAND1B - CAP_L)
+
+# ------------------------------------------------------------------------------
+# Ports
+# ------------------------------------------------------------------------------
+for number, x in enumerate(stages, start=1):
+    for name in ("b", "e", "c", "vc"):
+        label(7, f"{name}{number}", x + PORT_X[name], PAD_Y)
+label(7, "vb", x_replica + PORT_X["c"], PAD_Y)
+label(7, "vss", x_first, PAD_Y)
+label(7, "vss", x_last, PAD_Y)
+label(7, "vdd", x_first, (VDD_RAIL[0] + VDD_RAIL[1]) / 2)
+
+
+# ------------------------------------------------------------------------------
+# Distances and inductances of the drawn paths
+# ------------------------------------------------------------------------------
+# Each series line must be at least as long as the gap it bridges, and each
+# stub at least as long as the in-core strip from its port to C_C.  Magic
+# extracts no inductance, so the drawn paths below are kept in lna_top.
+def bar_ph(length, width, thickness):
+    """Partial self-inductance of a straight rectangular bar, lengths in um."""
+    return 0.2 * length * (math.log(2 * length / (width + thickness)) + 0.5 + 0.2235 * (width + thickness) / length)
+
+
+def mutual_ph(length, distance):
+    """Mutual inductance of two parallel filaments, lengths in um."""
+    ratio = length / distance
+    return 0.2 * length * (math.asinh(ratio) - math.sqrt(1 + 1 / ratio ** 2) + 1 / ratio)
+
+
+def emitter_ground_ph():
+    """Emitter contact (Metal1) up to the C_E plate, along TopMetal1 and up the port's TopVia2."""
+    rise = bar_ph(STACK_Z["Metal5"] - STACK_Z["Metal1"], EMITTER[2] - EMITTER[0] - 0.1, EMITTER[3] - EMITTER[1] - 0.1)
+    tongue = bar_ph(Y_Q - (BAND1 + 0.6), EMIT_TOP[2] - EMIT_TOP[0], 0.49)
+    run = sum(y - (BAND1 - TM1_INSET) for y in E_VIAS) / len(E_VIAS)
+    # the tongue down and the neck back up carry opposite currents
+    overlap = mutual_ph(Y_Q - (BAND1 + 0.6), STACK_Z["TopMetal1"] - STACK_Z["Metal5"])
+    plate = tongue + bar_ph(run, 2 * NECK, 2.0) - 2 * overlap
+    via_length = STACK_Z["TopMetal2"] - STACK_Z["TopMetal1"]
+    spacing = E_VIAS[0] - E_VIAS[1]
+    pairs = [mutual_ph(via_length, spacing * (j - i)) for i in range(3) for j in range(3) if i < j]
+    vias_up = (3 * bar_ph(via_length, 0.9, 0.9) + 2 * sum(pairs)) / 9
+    return rise + plate + vias_up
+
+
+def port_strap_ohm(strap, cuts):
+    """Cuts and the three parallel metals from a bar to its port; Magic leaves them out."""
+    rise = BAND_Y[0] - (Y_Q + strap[3])
+    width = strap[2] - strap[0]
+    run = abs(PORT_X["b" if strap[0] < 0 else "c"] - (strap[0] + strap[2]) / 2)
+    squares = rise / width + run / (BAND_Y[1] - BAND_Y[0])
+    return cuts + METAL2_OHM / 3 * squares
+
+
+def port_strap_ph(strap):
+    """Bar contact, up and over on Metal2 to Metal4, up the port stack to TopMetal2."""
+    rise = (BAND_Y[0] + BAND_Y[1]) / 2 - Y_Q
+    run = abs(PORT_X["b" if strap[0] < 0 else "c"] - (strap[0] + strap[2]) / 2)
+    routes = STACK_Z["Metal3"] + 0.245 - (STACK_Z["Metal2"] - 0.245)
+    parts = [bar_ph(STACK_Z["Metal2"] - STACK_Z["Metal1"], strap[2] - strap[0], strap[3] - strap[1]),
+             bar_ph(rise, strap[2] - strap[0], routes), bar_ph(run, BAND_Y[1] - BAND_Y[0], routes),
+             bar_ph(STACK_Z["TopMetal1"] - (STACK_Z["Metal2"] + STACK_Z["Metal3"]) / 2, WIDE[4], WIDE[4])]
+    via_length = STACK_Z["TopMetal2"] - STACK_Z["TopMetal1"]
+    pair = mutual_ph(via_length, B_VIAS[0] - B_VIAS[1])
+    parts.append((bar_ph(via_length, 0.9, 0.9) + pair) / 2)
+    return sum(parts)
+
+
+def vc_loop_ph(vc):
+    """A vc strip down to C_C, returned up the nearest finger of the vss plane."""
+    length = -HANDOVER
+    fingers = [x_first, x_replica, (right_finger + x_last + PLANE_W / 2) / 2]
+    distance = min(abs(vc - finger) for finger in fingers)
+    strip = bar_ph(length, 2 * VC_STRIP, 3.0)
+    finger = bar_ph(length, PLANE_W, 3.0)
+    return strip + finger - 2 * mutual_ph(length, distance)
+
+
+distances = {
+    "rfin_edge_to_b1": stages[0] + PORT_X["b"],
+    "c1_to_b2": stages[1] + PORT_X["b"] - stages[0] - PORT_X["c"],
+    "c2_to_b3": stages[2] + PORT_X["b"] - stages[1] - PORT_X["c"],
+    "c3_to_rfout_edge": right_edge - stages[2] - PORT_X["c"],
+}
+report = [f"{name:18s} {length:7.2f} um {length * LINE_PH_PER_UM:6.2f} pH" for name, length in distances.items()]
+report.append(f"{'emitter_ground':18s} {emitter_ground_ph():6.2f} pH")
+for number, x in enumerate(stages, start=1):
+    report.append(f"{f'vc{number}_loop':18s} {vc_loop_ph(x + PORT_X['vc']):6.2f} pH")
+report.append(f"{'base_strap':18s} {port_strap_ph(BASE_M2):6.2f} pH")
+report.append(f"{'collector_strap':18s} {port_strap_ph(COLL_M2):6.2f} pH")
+report.append(f"{'base_strap':18s} {port_strap_ohm(BASE_M2, CUTS['b']):6.2f} ohm")
+report.append(f"{'collector_strap':18s} {port_strap_ohm(COLL_M2, CUTS['c']):6.2f} ohm")
+print("\n".join(report))
+
+output = globals().get("output", "build/gds/lna_core.gds")
+os.makedirs(os.path.dirname(output) or ".", exist_ok=True)
+layout.write(output)
+with open(os.path.splitext(output)[0] + ".distances", "w") as table:
+    table.write("# written by layout/lna_core.py (make gds)\n" + "\n".join(report) + "\n")
