@@ -10,9 +10,9 @@
 
 .param qual  = 15
 .param z0    = 60
-.param lline = 8.43p   $ feed from the pad
-.param lbase = 75.7p   $ cancels the base's capacitive reactance
-.param lemit = 10p     $ L_E, about 13 ohm of input resistance and the noise match
+.param lline = 14.4p   $ feed from the pad, at least the 36 um to b1
+.param lbase = 63.1p   $ cancels the base's capacitive reactance
+.param lemit = 4.39p   $ L_E outside the core; with the drawn emitter path, 10 pH
 .param wblk  = 18u     $ DC block, 0.5 pF, charged through R_B in 3 ns
 
 * DC block

@@ -10,6 +10,7 @@ fits the same values on the whole ngspice netlist.
 """
 
 import argparse
+import re
 import subprocess
 import sys
 import tempfile
@@ -24,8 +25,12 @@ import tune_match  # noqa: E402
 QUAL, Z0_LINE, FQ = 15.0, 60.0, 140e9
 NAMES = ["in.lline", "in.lbase", "in.lemit", "in.wblk",
          "12.lstub", "12.lline", "12.wblk", "23.lstub", "23.lline", "23.wblk",
-         "out.lstub", "out.lline", "out.wblk"]
+         "out.lstub", "out.lline", "out.wblk", "12.wdec", "23.wdec", "out.wdec"]
 BOUNDS = [(5e-12, 200e-12) if "wblk" not in name else (3e-6, 40e-6) for name in NAMES]
+# the input block stays at 0.5 pF or less, so that it charges within the wake-up
+BOUNDS[NAMES.index("in.wblk")] = (3e-6, 18e-6)
+for name in ("12.wdec", "23.wdec", "out.wdec"):
+    BOUNDS[NAMES.index(name)] = (12e-6, 40e-6)
 
 
 def read_ports(path):
@@ -39,11 +44,21 @@ def read_ports(path):
     return frequency, s3, s2
 
 
-def measure_ports(corner, folder):
+def strap_params():
+    """lna_top's drawn strap values, as global .param lines."""
+    text = (tune_match.ROOT / "cells/lna_top.spice").read_text()
+    found = dict(re.findall(r"(?m)^\.param\s+(\w+)\s*=\s*(\S+)", text))
+    missing = [name for name in ("lbstrap", "lcstrap", "rbstrap", "rcstrap", "lepath") if name not in found]
+    if missing:
+        raise SystemExit(f"cells/lna_top.spice: no .param {', '.join(missing)}")
+    return "\n".join(f".param {name} = {found[name]}" for name in ("lbstrap", "lcstrap", "rbstrap", "rcstrap", "lepath"))
+
+
+def measure_ports(corner, folder, core):
     """Runs design/stage_ports.sp at one corner and returns its data file."""
     deck = (tune_match.ROOT / "design/stage_ports.sp").read_text().split("\n", 1)[1]
-    deck = deck.replace("../cells/lna_core.spice", str(tune_match.ROOT / "cells/lna_core.spice"))
-    (folder / "ports.sp").write_text(f"stage_ports {corner}\n{tune_match.header(corner)}\n{deck}")
+    deck = deck.replace("../cells/lna_core.spice", str(core))
+    (folder / "ports.sp").write_text(f"stage_ports {corner}\n{tune_match.header(corner)}\n{strap_params()}\n{deck}")
     done = subprocess.run(["ngspice", "-b", "ports.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
     path = folder / "stage_ports.txt"
     if done.returncode or not path.exists():
@@ -94,10 +109,13 @@ def cascade(values, frequency, y3, y2):
     stage1 = y3[:, :2, :2] - y3[:, :2, 2:3] @ y3[:, 2:3, :2] / (y3[:, 2, 2] + ye)[:, None, None]
     first, later = y_to_abcd(stage1), y_to_abcd(y2)
     chain = series(cmim(omega, p["in.wblk"])) @ line(omega, p["in.lline"]) @ series(inductor(omega, p["in.lbase"])) @ first
+    # a stub ends in its RF short; the feed beyond it is left out at these frequencies
     for name in ("12", "23"):
-        chain = chain @ shunt(1 / inductor(omega, p[f"{name}.lstub"])) @ series(cmim(omega, p[f"{name}.wblk"]))
+        stub = inductor(omega, p[f"{name}.lstub"]) + cmim(omega, p[f"{name}.wdec"])
+        chain = chain @ shunt(1 / stub) @ series(cmim(omega, p[f"{name}.wblk"]))
         chain = chain @ line(omega, p[f"{name}.lline"]) @ later
-    chain = chain @ shunt(1 / inductor(omega, p["out.lstub"])) @ series(cmim(omega, p["out.wblk"]))
+    stub = inductor(omega, p["out.lstub"]) + cmim(omega, p["out.wdec"])
+    chain = chain @ shunt(1 / stub) @ series(cmim(omega, p["out.wblk"]))
     chain = chain @ line(omega, p["out.lline"]) @ shunt(1j * omega * 10e-15)
     a, b, c, d = chain[:, 0, 0], chain[:, 0, 1], chain[:, 1, 0], chain[:, 1, 1]
     r1, r2 = 50.0, 100.0
@@ -112,13 +130,18 @@ def main():
     parser.add_argument("ports", nargs="*", help="stage_ports data at tt, slow_cold and fast_hot (default: run it)")
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--generations", type=int, default=200)
+    parser.add_argument("--schematic", action="store_true", help="the core's schematic, not its extraction")
+    parser.add_argument("--write", action="store_true", help="write the values into the match cells")
     arguments = parser.parse_args()
+    core = tune_match.ROOT / "cells/lna_core.spice" if arguments.schematic else tune_match.EXTRACTED
+    if not core.exists():
+        raise SystemExit(f"{core} is missing: run make gds and signoff extract first")
 
     if arguments.ports and len(arguments.ports) != 3:
         parser.error("give the data of all three corners, or none")
     scratch = Path(tempfile.mkdtemp(prefix="stage_ports_"))
     tune_match.spiceinit(scratch)
-    paths = arguments.ports or [measure_ports(corner, scratch) for corner in ("tt", "slow_cold", "fast_hot")]
+    paths = arguments.ports or [measure_ports(corner, scratch, core) for corner in ("tt", "slow_cold", "fast_hot")]
     corners = []
     for path in paths:
         frequency, s3, s2 = read_ports(path)
@@ -137,14 +160,19 @@ def main():
                 return 1e6
             least, worst = s21[inside].min(), s11[inside].max()
             figures.append((least, worst, s21[centre]))
-            total += 2 * max(0, worst + 10)
             # Flat gain over 125 to 155 GHz keeps the networks from peaking on a pole.
             total += 0.3 * max(0, s21.max() - least - 3)
         tt, cold, hot = figures
-        total += 4 * max(0, 17 - tt[2]) + 2 * max(0, 15.5 - tt[0]) + 3 * max(0, 13 - cold[0]) + max(0, 14 - hot[0])
-        return total - 0.3 * cold[0] - 0.1 * tt[0]
+        # S21 at 140 GHz at tt; S11 with a margin over the fit's own bounds
+        total += 20 * max(0, hot[1] - (tune_match.S11_FAST_HOT - 1)) + sum(20 * max(0, f[1] - (tune_match.S11_ANY - 1)) for f in figures)
+        return total - tt[2]
 
-    bounds = [(np.log(low), np.log(high)) for low, high in BOUNDS]
+    # least lengths from the drawing, as in the fit on the netlist
+    minima = tune_match.drawn_minima()
+    floors = {f"in.lemit": 10e-12 - minima.pop("emitter_ground")}
+    short = {"lna_match_in": "in", "lna_match_12": "12", "lna_match_23": "23", "lna_match_out": "out"}
+    floors.update({f"{short[cell]}.{name}": least for (cell, name), least in minima.items()})
+    bounds = [(np.log(max(low, floors.get(name, 0))), np.log(high)) for name, (low, high) in zip(NAMES, BOUNDS)]
     result = differential_evolution(cost, bounds, seed=arguments.seed, maxiter=arguments.generations, popsize=25, tol=1e-6, polish=True)
     values = np.exp(result.x)
     for k, (frequency, y3, y2) in enumerate(corners):
@@ -153,6 +181,14 @@ def main():
     for name, value in zip(NAMES, values):
         print(f"{name:10s} {value:.4g}")
     print(f"cost {result.fun:.3f}")
+    if arguments.write:
+        texts = {name: (tune_match.ROOT / f"cells/{name}.spice").read_text() for name in tune_match.CELLS}
+        order = [f"{short}.{name}" for short, name in
+                 [({"lna_match_in": "in", "lna_match_12": "12", "lna_match_23": "23", "lna_match_out": "out"}[cell], name)
+                  for cell, name in tune_match.TUNED]]
+        final = tune_match.with_values(texts, [values[NAMES.index(key)] for key in order])
+        for cell in ("lna_match_in", "lna_match_12", "lna_match_23", "lna_match_out"):
+            (tune_match.ROOT / f"cells/{cell}.spice").write_text(final[cell])
 
 
 if __name__ == "__main__":

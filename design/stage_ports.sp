@@ -2,6 +2,9 @@
 
 .include ../cells/lna_core.spice
 
+* lbstrap, lcstrap, rbstrap, rcstrap and lepath are lna_top's, put in by design/match_design.py,
+* so the ports sit where the match cells meet the drawn straps.
+
 * ------------------------------------------------------------------------------
 * Bias as in the macro
 * ------------------------------------------------------------------------------
@@ -12,10 +15,24 @@ lc1    vc1    c1    1u
 lc2    vc2    c2    1u
 lc3    vc3    c3    1u
 le1    e1     0     1u
-le2    e2     ne2   5p
-re2    ne2    0     {2*3.14159265*140e9*5p/15}
-le3    e3     ne3   5p
-re3    ne3    0     {2*3.14159265*140e9*5p/15}
+le2    e2     ne2   {lepath}
+re2    ne2    0     {2*3.14159265*140e9*lepath/15}
+le3    e3     ne3   {lepath}
+re3    ne3    0     {2*3.14159265*140e9*lepath/15}
+
+* ------------------------------------------------------------------------------
+* Drawn straps, as in lna_top
+* ------------------------------------------------------------------------------
+lsb1   b1     nb1   {lbstrap}
+rsb1   nb1    pb1   {rbstrap + 2*3.14159265*140e9*lbstrap/15}
+lsc1   c1     nc1   {lcstrap}
+rsc1   nc1    pc1   {rcstrap + 2*3.14159265*140e9*lcstrap/15}
+lse1   e1     ne1   {lepath}
+rse1   ne1    pe1   {2*3.14159265*140e9*lepath/15}
+lsb2   b2     nb2   {lbstrap}
+rsb2   nb2    pb2   {rbstrap + 2*3.14159265*140e9*lbstrap/15}
+lsc2   c2     nc2   {lcstrap}
+rsc2   nc2    pc2   {rcstrap + 2*3.14159265*140e9*lcstrap/15}
 
 * ------------------------------------------------------------------------------
 * Ports
@@ -25,11 +42,11 @@ vp2    p2     0     dc 0 ac 0 portnum 2 z0 50
 vp3    p3     0     dc 0 ac 0 portnum 3 z0 50
 vp4    p4     0     dc 0 ac 0 portnum 4 z0 50
 vp5    p5     0     dc 0 ac 0 portnum 5 z0 50
-cp1    p1     b1    1
-cp2    p2     c1    1
-cp3    p3     e1    1
-cp4    p4     b2    1
-cp5    p5     c2    1
+cp1    p1     pb1   1
+cp2    p2     pc1   1
+cp3    p3     pe1   1
+cp4    p4     pb2   1
+cp5    p5     pc2   1
 
 xcore  b1 b2 b3 c1 c2 c3 e1 e2 e3 vc1 vc2 vc3 vb vdd 0 lna_core
 

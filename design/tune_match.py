@@ -4,9 +4,11 @@
 # ==============================================================================
 """Nelder-Mead over the .param values of the four match cells.
 
-Each evaluation runs benches/sp_on.sp through ngspice at the corners of the
-locked limits, with the kit's model sections, and scores S21, S11 and mu.
-The fitted values are written back into cells/ only with --write.
+Each evaluation runs benches/sp_on.sp and benches/noise.sp through ngspice at
+the corners of the locked limits, on the extracted core, with the kit's model
+sections.  S21 at 140 GHz at tt is the objective; S11, mu, the noise figure
+and the drawn line lengths are held as constraints.  The fitted values are
+written back into cells/ only with --write.
 """
 
 import argparse
@@ -21,7 +23,6 @@ import tomllib
 from pathlib import Path
 
 import numpy as np
-from scipy.optimize import minimize
 
 ROOT = Path(__file__).resolve().parent.parent
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice/models")
@@ -42,11 +43,51 @@ TUNED = [
     ("lna_match_12", "lstub"), ("lna_match_12", "lline"), ("lna_match_12", "wblk"),
     ("lna_match_23", "lstub"), ("lna_match_23", "lline"), ("lna_match_23", "wblk"),
     ("lna_match_out", "lstub"), ("lna_match_out", "lline"), ("lna_match_out", "wblk"),
+    ("lna_match_12", "wdec"), ("lna_match_23", "wdec"), ("lna_match_out", "wdec"),
 ]
 UNITS = {"p": 1e-12, "u": 1e-6}
 LIMITS = {"l": (2e-12, 300e-12), "w": (2.5e-6, 40e-6)}
-FIGURES = ("s21_min_db", "s11_max_db", "s21_140_db", "mu_min_q140")
+SP_FIGURES = ("s21_min_db", "s11_max_db", "s21_140_db", "mu_min_q140")
+FIGURES = SP_FIGURES + ("nf_140_db",)
 CELLS = ["lna_core", "lna_switch", "lna_match_in", "lna_match_12", "lna_match_23", "lna_match_out"]
+EXTRACTED = ROOT / "build/extracted/lna_core.spice"
+DISTANCES = ROOT / "build/gds/lna_core.distances"
+
+# Least inductance of each tuned element from the drawing: a series line
+# bridges its port gap, and L_E includes the drawn emitter path.
+DRAWN = {("lna_match_in", "lline"): "rfin_edge_to_b1", ("lna_match_12", "lline"): "c1_to_b2",
+         ("lna_match_23", "lline"): "c2_to_b3", ("lna_match_out", "lline"): "c3_to_rfout_edge",
+         "emitter_ground": "emitter_ground"}
+
+# Constraints
+S11_FAST_HOT = -8.0
+S11_ANY      = -7.0
+MU_LEAST     = 1.00002    # the row asks for mu above 1; near 1 GHz the DC blocks hold it at 1.0001
+NF_MOST      = 8.0
+
+
+def drawn_minima():
+    """Least inductance of each drawn element, from the layout script's table."""
+    if not DISTANCES.exists():
+        raise SystemExit(f"{DISTANCES} is missing: run make gds first")
+    table = {}
+    for line in DISTANCES.read_text().splitlines():
+        fields = line.split()
+        if line.startswith("#") or not fields:
+            continue
+        if len(fields) == 3 and fields[-1] == "ohm":
+            continue
+        if len(fields) not in (3, 5) or fields[-1] != "pH" or (len(fields) == 5 and fields[2] != "um"):
+            raise SystemExit(f"{DISTANCES}: unreadable line: {line}")
+        try:
+            numbers = [float(field) for field in fields[1:-1] if field != "um"]
+        except ValueError:
+            raise SystemExit(f"{DISTANCES}: unreadable number in: {line}") from None
+        table[fields[0]] = numbers[-1] * 1e-12
+    missing = sorted(set(DRAWN.values()) - set(table))
+    if missing:
+        raise SystemExit(f"{DISTANCES}: no figure for {', '.join(missing)}")
+    return {key: table[name] for key, name in DRAWN.items()}
 
 
 def header(corner):
@@ -100,20 +141,26 @@ def bench_deck(bench, corner, cells, control=None, segments=True):
     return f"{bench} {corner}\n{header(corner)}\n{includes}\n{body}"
 
 
+def run_deck(folder, name, text, figures, corner):
+    (folder / name).write_text(text)
+    done = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True, timeout=120)
+    found = dict(re.findall(r"(?m)^(\w+)\s+=\s+(\S+)", done.stdout))
+    if done.returncode or re.search(r"(?mi)^\s*error", done.stdout + done.stderr):
+        raise RuntimeError(f"ngspice failed on {name} at {corner}:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
+    try:
+        return {figure: float(found[figure]) for figure in figures}
+    except (KeyError, ValueError):
+        raise RuntimeError(f"ngspice gave no figures on {name} at {corner}:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
+
+
 def simulate(texts, corner, folder):
     folder = Path(folder)
     for cell, text in texts.items():
         (folder / f"{cell}.spice").write_text(text)
     # The segmented mu sweeps are judged in the bench itself, not in the fit.
-    (folder / "deck.sp").write_text(bench_deck("sp_on.sp", corner, folder, segments=False))
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
-    found = dict(re.findall(r"(?m)^(\w+)\s+=\s+(\S+)", done.stdout))
-    if done.returncode or re.search(r"(?mi)^\s*error", done.stdout + done.stderr):
-        raise RuntimeError(f"ngspice failed at {corner}:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
-    try:
-        return {name: float(found[name]) for name in FIGURES}
-    except (KeyError, ValueError):
-        raise RuntimeError(f"ngspice gave no figures at {corner}:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
+    figures = run_deck(folder, "sp.sp", bench_deck("sp_on.sp", corner, folder, segments=False), SP_FIGURES, corner)
+    figures.update(run_deck(folder, "noise.sp", bench_deck("noise.sp", corner, folder), ("nf_140_db",), corner))
+    return figures
 
 
 def spiceinit(folder):
@@ -122,30 +169,62 @@ def spiceinit(folder):
 
 
 def score(figures):
-    tt, cold, hot = figures["tt"], figures["slow_cold"], figures["fast_hot"]
-    cost = -tt["s21_140_db"] - 0.3 * tt["s21_min_db"] - 0.3 * cold["s21_min_db"] - 0.1 * hot["s21_min_db"]
-    cost += sum(2 * max(0, f["s11_max_db"] + 8.5) for f in (tt, cold, hot))
-    cost += sum(400 * max(0, 1.0005 - f["mu_min_q140"]) for f in (tt, cold, hot))
+    """S21 at 140 GHz at tt, less steep penalties for every constraint missed."""
+    cost = -figures["tt"]["s21_140_db"]
+    cost += 20 * max(0, figures["fast_hot"]["s11_max_db"] - S11_FAST_HOT)
+    for corner in figures.values():
+        cost += 20 * max(0, corner["s11_max_db"] - S11_ANY)
+        cost += 4000 * max(0, MU_LEAST - corner["mu_min_q140"])
+        cost += 20 * max(0, corner["nf_140_db"] - NF_MOST)
     return cost
 
 
+def feasible(figures):
+    return (figures["fast_hot"]["s11_max_db"] <= S11_FAST_HOT
+            and all(c["s11_max_db"] <= S11_ANY and c["mu_min_q140"] >= MU_LEAST and c["nf_140_db"] <= NF_MOST
+                    for c in figures.values()))
+
+
 def main():
+    # scipy is needed only by the fit, not by the tests that import this module
+    from scipy.optimize import minimize
+
     parser = argparse.ArgumentParser()
     parser.add_argument("--evaluations", type=int, default=400)
     parser.add_argument("--random", type=int, default=0, help="random starts tried before the simplex")
+    parser.add_argument("--spread", type=float, default=0.0,
+                        help="random starts within this log spread of the cells' values, not over the whole range")
+    parser.add_argument("--restarts", type=int, default=1, help="simplex runs, each from the best so far")
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--write", action="store_true")
+    parser.add_argument("--schematic", action="store_true", help="fit on the core's schematic, not its extraction")
+    parser.add_argument("--best", default="build/fit/best.txt", help="where the best values so far are kept")
     arguments = parser.parse_args()
 
     texts = {name: (ROOT / f"cells/{name}.spice").read_text() for name in CELLS + ["lna_top"]}
+    if not arguments.schematic:
+        if not EXTRACTED.exists():
+            raise SystemExit(f"{EXTRACTED} is missing: run make gds and signoff extract first")
+        texts["lna_core"] = EXTRACTED.read_text()
     start = read_values(texts)
     folders = {corner: tempfile.mkdtemp(prefix=f"tune_{corner}_") for corner in CORNERS}
     for folder in folders.values():
         spiceinit(folder)
     low = np.array([LIMITS[name[0]][0] for _, name in TUNED])
-    # L_E stays a real degeneration of stage 1, for its noise and input match.
-    low[TUNED.index(("lna_match_in", "lemit"))] = 10e-12
+    # L_E stays a real degeneration of stage 1, for its noise and input match:
+    # 10 pH in all with the drawn emitter path that lna_top carries.
+    minima = drawn_minima()
+    low[TUNED.index(("lna_match_in", "lemit"))] = 10e-12 - minima.pop("emitter_ground")
+    for key, least in minima.items():
+        low[TUNED.index(key)] = max(low[TUNED.index(key)], least)
     high = np.array([LIMITS[name[0]][1] for _, name in TUNED])
+    # The input block charges through R_B at the enable edge; above 0.5 pF
+    # (18 um) the supply current is still settling 50 ns later.
+    high[TUNED.index(("lna_match_in", "wblk"))] = 18e-6
+    # each stub's RF short stays well below its reactance, at 0.2 pF or more
+    for cell in ("lna_match_12", "lna_match_23", "lna_match_out"):
+        low[TUNED.index((cell, "wdec"))] = 12e-6
+    start = np.clip(start, low, high)
     best = {"cost": math.inf}
 
     def evaluate(logs):
@@ -156,19 +235,33 @@ def main():
             figures = {corner: run.result() for corner, run in runs.items()}
         cost = score(figures)
         if cost < best["cost"]:
-            best.update(cost=cost, values=values, figures=figures)
-            print(f"{cost:8.3f}  " + "  ".join(f"{c}: " + " ".join(f"{figures[c][n]:6.2f}" for n in FIGURES) for c in CORNERS), flush=True)
+            best.update(cost=cost, values=values, figures=figures, feasible=feasible(figures))
+            record = Path(arguments.best)
+            record.parent.mkdir(parents=True, exist_ok=True)
+            record.write_text(f"cost {cost:.4f} {'met' if best['feasible'] else 'missed'}\n" +
+                              "".join(f"{cell} {name} {value:.4g}\n" for (cell, name), value in zip(TUNED, values)))
+            print(f"{cost:8.3f}  " + "  ".join(f"{c}: " + " ".join(f"{figures[c][n]:8.5f}" if n.startswith("mu") else f"{figures[c][n]:6.2f}" for n in FIGURES) for c in CORNERS), flush=True)
         return cost
 
     generator = np.random.default_rng(arguments.seed)
     for _ in range(arguments.random):
-        evaluate(generator.uniform(np.log(low * 2), np.log(high / 2)))
+        if arguments.spread:
+            evaluate(np.log(start) + generator.normal(0, arguments.spread, len(start)))
+        else:
+            evaluate(generator.uniform(np.log(low * 2), np.log(high / 2)))
     if arguments.random:
         start = best["values"]
-    minimize(evaluate, np.log(start), method="Nelder-Mead",
-             options={"maxfev": arguments.evaluations, "xatol": 1e-3, "fatol": 1e-3, "initial_simplex": None})
+    for _ in range(arguments.restarts):
+        minimize(evaluate, np.log(start), method="Nelder-Mead",
+                 options={"maxfev": arguments.evaluations, "xatol": 1e-3, "fatol": 1e-3, "initial_simplex": None})
+        start = best["values"]
     for (cell, name), value in zip(TUNED, best["values"]):
         print(f"{cell:14s} {name:6s} {value:.4g}")
+    for corner, figures in best["figures"].items():
+        print(f"{corner:10s} " + "  ".join(f"{name} {value:.3f}" for name, value in figures.items()))
+    print("constraints met" if best["feasible"] else "constraints MISSED")
+    if arguments.write and not best["feasible"]:
+        raise SystemExit("the best fit misses a constraint, so cells/ are left as they are")
     if arguments.write:
         final = with_values(texts, best["values"])
         for cell in ("lna_match_in", "lna_match_12", "lna_match_23", "lna_match_out"):
