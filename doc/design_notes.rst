@@ -3,9 +3,12 @@ Design notes
 ============
 
 Each note below is a failure met while the macro was designed or verified,
-with its cause and the fix. Figures are from the schematic, printed by
-``signoff sim signoff/lna.toml BENCH --corner CORNER`` for the bench and
-corner named beside them, unless a note names another run.
+with its cause and the fix. Figures in sections 1 to 3 are from the
+schematic, printed by ``signoff sim signoff/lna.toml BENCH --corner CORNER``
+for the bench and corner named beside them, unless a note names another run.
+Figures in sections 4 and 5 are from the drawn core: extracted with
+``signoff extract signoff/lna_core.toml lna_core`` (``make extract``) and
+simulated in the same way, or printed by layout/lna_core.py (``make gds``).
 
 1. Circuit
 ==========
@@ -28,13 +31,14 @@ therefore not used.
 ---------------------------------
 
 The plan bounded S21 at 19.7 dB at 140 GHz at tt with Q = 15 networks. The
-fitted amplifier reaches 13.7 dB. The stage's maximum available gain in
-place is 7.2 dB, and the stub that tunes each collector has a parallel loss
-resistance comparable with the optimum collector load, so each interstage
-network costs 2 to 3 dB. Three attempts and the analysis are in
-doc/attempts/gain.rst. The wire load estimate weighs heavily, because 5 fF is more than half of a
-collector's capacitance. With 2 fF on the RF nodes a fit reaches 15.08 dB,
-so the drawn core decides gain_typ. The rows gain_typ and s21_band stay
+fitted amplifier reached 13.7 dB on the schematic with 5 fF wire loads. The
+stage's maximum available gain in place is 7.2 dB, and the stub that tunes
+each collector has a parallel loss resistance comparable with the optimum
+collector load, so each interstage network costs 2 to 3 dB. On the drawn and
+extracted core the networks, fitted again, reach 11.2 dB, because the
+drawing adds about 2.3 ohm to every base and collector strap and 2.2 ohm to
+every emitter on top of its node capacitance. The four attempts and the
+analysis are in doc/attempts/gain.rst. The rows gain_typ and s21_band stay
 open.
 
 1.3 Regenerative emitter degeneration dropped
@@ -67,6 +71,38 @@ slow_cold.
 The first switch (80 um by 0.13 um) dropped 28 mV at 0.57 mA, which alone
 used a fifth of the iref headroom. It was widened, and the drop is now
 printed as part of iref_headroom_v.
+
+1.7 Wake-up held back again by the input DC block
+-------------------------------------------------
+
+The first network search on the extracted core (design/match_design.py, a
+cascade of stage S-parameters) had no bound from the wake-up and chose an
+input DC block of 39 um (about 2.3 pF). It charges through R_B with a time
+constant near 11 ns, and wake printed 5.1 % at tt on the extracted core
+(``signoff sim signoff/lna.toml wake --corner tt``). With 18 um the same run
+prints 0.006 %. Both design jobs now hold the input block at 18 um or less.
+
+1.8 Base-collector window with mismatch
+---------------------------------------
+
+With R_C at 490 ohm and the 18 ohm feed resistor, vbc sat at +0.14 V at
+slow_cold and -0.075 V at fast_hot, and ``make mismatch`` (20 samples, extracted
+core) read vbc2 down to -0.188 V at fast_hot, outside the -0.15 V edge, while
+slow_cold reached only +0.25 V against +0.3 V. R_C is now 548 ohm (2 um by
+3.95 um), which moves vbc 40 mV forward at every corner: +0.08 V at tt,
++0.18 V at slow_cold and -0.03 V at fast_hot. S21 at 140 GHz at tt fell by
+0.12 dB before the networks were fitted again.
+
+1.9 iref headroom with mismatch
+-------------------------------
+
+On the extracted core the replica's emitter carries about 9 ohm of cuts and
+straps on top of R_E, which lifts vb by about 6 mV, so the iref headroom at
+slow_cold is 0.152 V against 0.159 V on the schematic. The own row holds,
+but ``make mismatch`` reads a least of 0.142 V over 20 samples at slow_cold,
+with a mean of 0.151 V. The replica and the stages carry the same cuts, so
+the stage currents are not moved. The pin table states the headroom that the
+reference source needs with mismatch.
 
 2. Testbenches
 ==============
@@ -156,3 +192,200 @@ their thermal noise. With R_B of stage 1 cut to 400 ohm, the noise figure at
 140 GHz at tt was 7.99 dB with the kit's rppd, 7.97 dB with an ideal noisy
 400 ohm resistor and 7.71 dB with a noiseless one. The rppd makes its
 thermal noise.
+
+4. Layout
+=========
+
+4.1 Single-cut stacks at the RF ports
+-------------------------------------
+
+The first drawing brought each base and collector bar up to its TopMetal2
+port through the narrowest stacks, one cut per level. With wire resistance
+extracted, each base sat 55 ohm from its port, and the kit's typical stack
+gives 9 ohm for every Via1 to Via4 cut. A cascade of the stage
+S-parameters (design/match_design.py) showed that 7 ohm in every base and
+collector strap costs 3.3 dB at 140 GHz at tt, while the strap inductance
+costs nothing that the networks cannot absorb. Each bar is now widened on
+Metal1 inside the substrate ring for 15 to 16 Via1 cuts, runs to its port on
+Metal2 and Metal3 in parallel, and rises through arrays of 27 to 32 cuts per
+level, 8 TopVia1 and 2 TopVia2. The strap is 2.36 ohm at the base and
+2.32 ohm at the collector.
+
+4.2 C_E over the HBT
+--------------------
+
+C_E was first drawn over its own HBT, which made the emitter ground 3.4 pH.
+The bottom plate then lay over the base and collector routes, and the top
+plate beside their landings, which put 2.0 fF of coupling to ei and 0.9 fF to
+e on every base and collector (6.5 fF in all per node). The cascade showed
+that 1 fF more on every base and collector costs 0.73 dB, and 1 pH more on
+the emitter grounds 0.08 dB. C_E now starts right behind the HBT, a Metal5
+tongue joins the emitter to its bottom plate, and a TopMetal1 neck one
+TopVia2 wide returns to the e port. The emitter ground is 5.6 pH, and each
+base and collector carries about 5 fF (section 5.2).
+
+4.3 Bypass plates grounded through Metal1
+-----------------------------------------
+
+The bypass strips first had their bottom plates (Metal5) on vss, tied down to
+thin Metal1 rails through single-cut stacks. The extracted netlist put their
+plates 56 to 262 ohm from the vss port, so C_C grounded no stub and C_B held
+no vb at 140 GHz: sp_on read -10.9 dB at tt where the cascade of the same
+networks read 11.5 dB, and a probe of the node voltages showed vc1 swinging
+at half the input. Every bypass strip now has its top plate (TopMetal1) on
+vss under one TopMetal2 plane, with TopVia2 down each plate, and its bottom
+plate on the node it bypasses. Every plate is within 0.5 ohm of the vss port.
+
+4.4 vc feed down the band
+-------------------------
+
+Each vc feed first ran 90 um down TopMetal1 to the foot of its C_C, through
+one TopVia2 and two TopVia1, so the stub's RF ground sat 4 ohm from vc, next
+to the stub's own 3.8 ohm of Q = 15 loss. The feed now lands on the top end
+of C_C's bottom plate between the two bands, through 8 TopVia2 and 24 TopVia1
+under a wide island, and the vc strip is 6 um wide below the ports. vc is
+0.8 ohm from C_C.
+
+4.5 Shorted vb and vdd
+----------------------
+
+C_B starts below the replica's straps and so reaches 13 um further down than
+the first band. A vdd bypass strip placed behind the replica in the second
+band overlapped it, and LVS reported vb and vdd shorted. That strip was
+removed, and the four vdd strips sit at the two ends of both bands.
+
+4.6 Width of the MIM PCell's plate
+----------------------------------
+
+The kit's cmim PCell insets its TopMetal1 plate by an amount that jumps with
+the width, because it fits a whole array of vias: at 11.3 um the plate is
+11.34 um wide, at 11.2 um it is 10.08 um. The vc feeds need 1.64 um of
+TopMetal1 spacing on both sides in the gap between strips, so the strips are
+11.2 um by 89 um. The script reads the plate from the PCell, because the R_E
+bridge first missed a plate that was narrower than assumed and LVS found the
+e end of R_E open.
+
+4.7 TopMetal2 rules
+-------------------
+
+TopMetal2 wider than 30 um must be slit, and two TopMetal2 lines more than
+2.5 um wide with over 50 um of parallel run must be 5 um apart. The vss plane
+is therefore a comb of 13 um fingers joined along the top of the second band,
+and its finger beside the vc3 strip keeps 5 um from it.
+
+4.8 Via arrays
+--------------
+
+Arrays of more than 3 by 3 cuts need 0.29 um spacing in one direction, and
+cuts snapped one by one to the 5 nm grid came out 0.185 um and 0.215 um. The
+script widens the spacing in one direction only and snaps the array's origin.
+
+5. Extraction and drawn paths
+=============================
+
+5.1 What the extraction leaves out
+----------------------------------
+
+Magic extracts capacitance and, with ``parasitics = "rc"``, the resistance of
+wires and cuts, but no inductance, and no wire resistance on nets that touch
+an npn13G2 (signoff notes this). The base and collector straps are therefore
+carried in lna_top by hand, and so is the inductance of the emitter path. The
+replica returns its emitter current on vss, which touches every npn13G2, so
+its return (drawn like a stage's e path) is not in the extraction, while a
+stage's e path (7.7 ohm to R_E) is. The bias bench reads the stage currents
+within 1 % of the replica's at tt, so the difference is small.
+
+Every figure below is printed by layout/lna_core.py from the drawn geometry
+(``make gds``, build/gds/lna_core.distances), with the kit's typical stack
+heights (sg13g2_beol.lyd25) and per-cut resistances (sg13g2_typ.itf). The
+partial self-inductance of a straight bar of length l, width w and thickness
+t, and the mutual inductance of two parallel filaments a distance d apart,
+are taken in pH with lengths in um as
+
+.. math::
+
+   L = 0.2\,l\left[\ln\frac{2l}{w+t} + 0.5 + 0.2235\,\frac{w+t}{l}\right],
+   \qquad
+   M = 0.2\,l\left[\operatorname{asinh}\frac{l}{d} - \sqrt{1+\frac{d^2}{l^2}} + \frac{d}{l}\right].
+
+The emitter path is the stack from the emitter contact up to Metal5, the
+Metal5 tongue to the C_E plate, the TopMetal1 neck back to the e port less
+twice the mutual inductance of tongue and neck (they carry opposite
+currents), and the three TopVia2 in parallel with their mutual inductance.
+A base or collector path is the Via1 rise, the Metal2 and Metal3 route up and
+over to the port, and the port stack to TopMetal2.
+
+The table below lists the drawn paths that lna_top and the match cells carry.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Drawn figure
+     - Carried by
+   * - Emitter contact to e port
+     - 5.61 pH
+     - lepath in lna_top (e2, e3 to vss; e1 in series with L_E)
+   * - Base bar to b port
+     - 4.74 pH, 2.36 ohm
+     - lbstrap, rbstrap in lna_top
+   * - Collector bar to c port
+     - 4.59 pH, 2.32 ohm
+     - lcstrap, rcstrap in lna_top
+   * - rfin side to b1
+     - 36 um (14.4 pH)
+     - least lline of lna_match_in
+   * - c1 to b2, c2 to b3
+     - 8 um (3.2 pH)
+     - least lline of lna_match_12 and lna_match_23
+   * - c3 to rfout side
+     - 20 um (8.0 pH)
+     - least lline of lna_match_out
+   * - vc port to C_C
+     - 102 um (40.8 pH)
+     - least lstub of the three stubs
+
+tests/test_drawn_paths.py holds lna_top and the match cells to these figures.
+
+5.2 Node capacitance
+--------------------
+
+The table below gives the wiring capacitance of each RF node of the
+extracted core (``python3 design/node_caps.py`` on build/extracted/lna_core.spice
+after ``make extract``). ei is the emitter, which C_E holds at RF ground, as
+it holds e.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Total
+     - To vss
+     - Largest couplings
+   * - b1
+     - 4.91 fF
+     - 2.30 fF
+     - ei1 1.30 fF, e1 0.70 fF
+   * - c1
+     - 5.10 fF
+     - 2.33 fF
+     - ei1 1.32 fF, e1 0.72 fF
+   * - b2
+     - 5.08 fF
+     - 2.28 fF
+     - ei2 1.30 fF, e2 0.70 fF
+   * - c2
+     - 5.10 fF
+     - 2.33 fF
+     - ei2 1.32 fF, e2 0.72 fF
+   * - b3
+     - 5.08 fF
+     - 2.30 fF
+     - ei3 1.30 fF, e3 0.70 fF
+   * - c3
+     - 5.17 fF
+     - 2.64 fF
+     - ei3 1.32 fF, e3 0.72 fF
+
+The base-to-collector coupling of the drawing is 0.19 fF in each stage,
+against the unit's own Cbc of about 1.7 fF.

@@ -5,13 +5,15 @@ Design review
 1. Scope
 ========
 
-The plan of the macro was reviewed three times, each time by readers who had
+The plan of the macro was reviewed five times, each time by readers who had
 no part in it and got only the specification and the plan. The first review
 found ten faults by hand calculation. The second found six cases, also by
 reading. The third reviewed the plan as changed by this work (emitter
 networks, emitter ports, segmented stability sweeps, iref headroom, bench
 reference) and simulated single stages and the bias network on the kit's
-models. Each fault below keeps its failing case, its severity, the fix taken
+models. The fourth reviewed the plan for the drawn core and the model. The
+fifth reviewed the drawn core as built (section 6), with hand calculations,
+the kit's stack and models, and short single-stage runs of its own. Each fault below keeps its failing case, its severity, the fix taken
 (or the reason for none) and the bench, row or run that covers it. A row
 named in the last column is a row of the sign-off configuration; "pending"
 means the part is not built yet and the case stands in signoff/pending.
@@ -59,8 +61,8 @@ The table below lists the faults of the first review.
      - Slow HBTs at 85 C were not among the crossings
      - hbt wcs at 85 C loses about 2.6 dB per stage against tt
      - high
-     - Stage gain measured there at 1.08 V and 1.32 V. The whole-amplifier crossings are not run yet.
-     - make stage-gain; crossings pending
+     - Stage gain measured there at 1.08 V and 1.32 V, and the whole amplifier run there on the extracted core
+     - make stage-gain; make crossings (doc/crossings.csv)
    * - A6
      - Mismatch used up the power margin
      - One part in eight above 4 mW at typical
@@ -72,13 +74,13 @@ The table below lists the faults of the first review.
      - A core bench without collector feeds measures only iref
      - medium
      - Core limits locked with the drawing step, and its power bench feeds each collector through its stub (see C5)
-     - pending (layout)
+     - signoff/lna_core.toml with its locked limits, core_power
    * - A8
      - One circuit fault short
      - The specification asks for two faults in circuits
      - low
-     - A slip in lna_core is planted now. The match-cell slip that moves the model's S21 comes with the model.
-     - fault rc2_length_slip; match-cell fault pending
+     - A slip in lna_switch is planted now (it replaced the lna_core slip, see D3). The match-cell slip that moves the model's S21 comes with the model.
+     - fault switch_width_slip; match-cell fault pending
    * - A9
      - Later-stage noise underestimated
      - Stages 2 and 3 add 1.5 to 1.9 dB, not 0.7 dB
@@ -123,8 +125,8 @@ The table below lists the cases of the second review.
      - Ground inductance of the stage 2 and 3 emitters is in no netlist
      - 5 pH adds about 6 ohm to the input resistance and costs about 0.8 dB
      - medium
-     - Ports e2 and e3, each returned to vss through 5 pH in lna_top. A sweep from 0 to 10 pH was run (section 5). The drawn core will replace the estimate.
-     - every bench through lna_top; layout pending
+     - Ports e2 and e3, each returned to vss in lna_top through the drawn emitter path (5.6 pH, design notes 5.1). A sweep from 0 to 10 pH was run (section 7).
+     - every bench through lna_top; tests/test_drawn_paths.py
    * - B4
      - The iref headroom budget leaves out the series PMOS switch
      - A 50 ohm switch leaves 0.13 V at slow_cold
@@ -175,8 +177,8 @@ The table below lists the faults found in the plan as changed by this work.
      - The 5 pH emitter ground is an unverified guess
      - Stage K at 140 GHz falls about 0.01 per pH
      - medium
-     - Sensitivity run from 0 to 10 pH (section 5). The via stack is drawn inside the core in the layout step.
-     - layout pending
+     - Sensitivity run from 0 to 10 pH (section 7). The drawn emitter path is 5.6 pH, worked out from the drawing and kept in lna_top.
+     - layout/lna_core.py (make gds), tests/test_drawn_paths.py
    * - C4
      - The segmented sweeps still added damping
      - Q fell to 8.7 near each segment's lower edge with fq at the centre
@@ -187,8 +189,8 @@ The table below lists the faults found in the plan as changed by this work.
      - A core-only power bench cannot fail
      - With the emitters unreturned it prints the replica's 0.84 mW
      - medium
-     - Its bench must return each emitter through its planned element, feed vb from the bench reference, and hold ic1 to ic3
-     - pending (layout)
+     - benches/core_power.sp returns each emitter through its planned element, feeds each collector through its stub's DC resistance and vb from the bench reference
+     - core_power in signoff/lna_core.toml (core_power_typ)
    * - C6
      - The bench mirror is short of the headroom rule
      - At slow_cold it delivers about 6 % less than PTAT with 0.16 V across it
@@ -196,12 +198,108 @@ The table below lists the faults found in the plan as changed by this work.
      - The bias bench prints iref_ua, and the shortfall is stated in the design notes. It makes slow_cold pessimistic.
      - bias (iref_ua)
 
-5. Runs made for the review
+5. Review of the plan for the drawn core
+========================================
+
+The table below lists the faults found when the plan for the drawn core and
+the model was reviewed, with the test or run that now covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 28 7 22 16
+
+   * - No.
+     - Fault
+     - Failing case
+     - Sev.
+     - Fix
+     - Covered by
+   * - D1
+     - The gain bound of the plan did not hold
+     - The stage's own MAG and four Q = 15 networks give 13.7 dB at 140 GHz at tt and 6.9 dB at the slow_cold band edge, against 19.7 dB bounded
+     - high
+     - gain_typ decided on the extracted core (attempt 4); s21_band at slow_cold out of reach by the stages' own gain
+     - make stage-gain, sp_on at every corner on the extracted core, doc/attempts/gain.rst (attempt 4)
+   * - D2
+     - Base-collector coupling in the drawing adds to Cbc
+     - Each 0.3 fF costs about a fifth of a dB a stage through the Miller effect
+     - medium
+     - Base and collector leave each HBT on opposite sides; the drawing gives 0.19 fF a stage
+     - sp_on on the extracted core; design notes, section 5.2 (design/node_caps.py)
+   * - D3
+     - The planted lna_core fault stops working once the core is drawn
+     - With the layout key the benches simulate the extraction, so a patch to cells/lna_core.spice leaves vbc2 near +0.02 V and is not caught
+     - high
+     - The circuit slip is planted in lna_switch (switch_width_slip, caught by iref_headroom at slow_cold); the layout slip patches layout/lna_core.py with build = "make -B gds" (rb_head_cut_missing, caught by lvs)
+     - faults check of signoff/lna.toml and signoff/lna_core.toml
+   * - D4
+     - The match cells' lines cannot bridge the drawn port gaps
+     - Lines of 2 pH against gaps of 27 to 61 um in the plan's first floor plan
+     - high
+     - One row in signal order with every port on the top edge (c to b 8 um); the script prints every gap, and the fits hold each line and stub at least that long
+     - build/gds/lna_core.distances (make gds), tests/test_drawn_paths.py, design/tune_match.py bounds
+   * - D5
+     - Raising the stage current to 0.78 mA breaks the power and headroom rules
+     - Three of 20 samples over 4 mW and half under 0.15 V of iref headroom at slow_cold
+     - medium
+     - The current stays at 0.7 mA and is not a gain lever
+     - make mismatch (doc/mismatch.csv: power and headroom spread)
+   * - D6
+     - A fit that puts tt first breaks s11_band at fast_hot
+     - Tt-first refits read -6.5 to -6.9 dB at fast_hot
+     - medium
+     - The fit runs the three corners at once with S11 of -8 dB or better at fast_hot, -7 dB elsewhere, mu above 1 and NF within 8 dB as constraints
+     - design/tune_match.py; sp_on at every corner in CI
+
+6. Review of the drawn core
 ===========================
 
+The table below lists the faults found in the plan of the drawn core, as the
+layout was first built: every port on the top edge, C_C in a band behind the
+row fed by 105 um strips from the vc ports, one TopMetal2 vss plane, and the
+drawn paths carried in lna_top.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 28 7 22 16
+
+   * - No.
+     - Fault
+     - Failing case
+     - Sev.
+     - Fix
+     - Covered by
+   * - E1
+     - The in-core vc strip is far more than the 42 pH allowed for it
+     - With its return in the vss plane 24 to 56 um away, the strip's loop is 80 to 110 pH, not 0.4 pH per um; the fitted stubs (66 to 73 pH) are shorter than the strip alone, so they cannot be built, and 48 to 75 pH more in one stub cut a two-stage slice by 1.7 to 2.6 dB
+     - high
+     - Each stub ends in its own RF short (cap_cmim, wdec) in its match cell, grounded with the network. The strip and C_C carry only the feed: lna_top holds each strip at its loop inductance (55 to 86 pH, printed by the layout script), and an 18 ohm rsil in the match cell damps the feed's resonance near 25 GHz. R_C is 490 ohm, so the feed still drops 0.36 V.
+     - sp_on and sp_off (mu from 1 to 300 GHz) and kick at every corner; tests/test_drawn_paths.py (lvc1 to lvc3)
+   * - E2
+     - Every RF bypass returned through one shared vss path
+     - About 51 pH shared by C_C1 to C_C3 took mu of a two-stage slice from above 1 to 0.90 at 25 pH and 0.62 at 50 pH, both at 134 GHz
+     - high
+     - With E1 the stubs' RF current no longer flows in the core's plane, which now carries only the feeds and vb and vdd bypass; a second vss pad joins the plane at the right end. The match cells, the e ports and the benches share one ground, the top-metal ground around the core, ideal in the benches.
+     - sp_on and sp_off with 25 pH and 50 pH between the core's vss port and ground (section 7)
+   * - E3
+     - Resistance of the emitter stack and of the replica's return left out of the extraction
+     - Stage current falls 1 % per ohm of unbalanced emitter resistance
+     - medium
+     - The extraction does carry the emitter stack (2.2 ohm from the emitter to the C_E plate, design notes 5.1), and lna_top carries the base and collector straps. The replica's return, on vss, is drawn like a stage's but is not extracted, so the extracted stages run about 1 % below the replica. The Q = 15 loss of L_E (0.6 ohm at DC) lowers stage 1 by about 0.6 %. Both are accepted.
+     - bias (ic1_ua to ic3_ua against iref_ua) at every corner
+   * - E4
+     - R_C redrawn 2 um wide was not the same resistance
+     - 2 um by 3.4 um is 474 ohm against 507 ohm, which moves vbc 22 to 25 mV toward reverse, about -0.12 V at fast_hot where the window ends at -0.15 V
+     - low
+     - R_C is 2 um by 3.95 um (548 ohm); with the 18 ohm feed rsil the feed drops 0.39 V, 40 mV more than first planned, because make mismatch read vbc2 down to -0.188 V at fast_hot with 507 ohm (design notes 1.8). The window is kept.
+     - bias at every corner; make mismatch (vbc at tt, slow_cold and fast_hot, doc/mismatch.csv)
+
+7. Runs made for the reviews
+============================
+
 The stage-gain table (doc/stage_gain.csv, from ``make stage-gain``, schematic)
-gives the maximum available gain of one stage in place at 7.3 dB at 140 GHz at
-tt and 5.4 dB at slow_cold. The gain bound of the first plan (19.7 dB for
+gives the maximum available gain of one stage in place at 7.2 dB at 140 GHz at
+tt and 5.3 dB at slow_cold. The gain bound of the first plan (19.7 dB for
 three stages) assumed much lower network loss. With a Q of 15 the stub at
 each collector has a parallel loss resistance close to the optimum collector
 load, so each interstage network costs 2 to 3 dB, and the three-stage S21 at
@@ -214,3 +312,11 @@ fast_hot (schematic). S21 at 140 GHz at tt is 14.13, 13.90, 13.67 and
 fast_hot. mu_min stays above 1 and kick_decay below 0.017 at every point,
 so the amplifier stays stable over that range and the estimate moves the
 gain by about 0.1 dB per pH.
+
+For E2 the final design was run with 25 pH and then 50 pH between the core's
+vss port and the ground of the match cells and benches (a scratch copy of
+lna_top, extracted core, sp_on, sp_off and kick at the three corners). mu
+stays at 1.000015 to 1.000016 enabled and disabled at every corner in both
+cases, as without the inductance, and kick_decay is 0.014, 0.017 and 0.010
+at tt, slow_cold and fast_hot. S21 at 140 GHz at tt reads 11.50 dB with
+25 pH and 11.46 dB with 50 pH, against 11.16 dB with none.

@@ -7,24 +7,26 @@ Gain rows: attempts and analysis
 
 The specification asks for S21 of at least 15 dB at 140 GHz at typical
 (gain_typ) and at least 12 dB from 130 to 150 GHz at every corner
-(s21_band). Neither is met by the schematic. Three attempts are recorded
-below, each run with the netlist in ngspice at the three corners of the
-locked limits (sp_on, schematic, wire loads and 5 pH emitter grounds
-included). The design as built, with R_E bypassed by 1.5 pF in every stage,
-L_E of 10 pH, a 0.5 pF input block and networks fitted again, gives
-13.73 dB at 140 GHz at tt, and a band minimum of 11.37 dB at tt and 6.89 dB
-at slow_cold (``make test``, schematic). These figures stand in
-signoff/pending.
+(s21_band). Neither is met. Attempts 1 to 3 were made on the schematic with
+estimated wire loads (5 fF on every RF node), each run with the netlist in
+ngspice at the three corners of the locked limits, and reached 13.73 dB at
+140 GHz at tt. Attempt 4 was made on the drawn and extracted core with the
+drawn paths that the extraction leaves out carried in lna_top, and reaches
+11.16 dB at tt, with a band minimum of 9.01 dB at tt and 5.33 dB at
+slow_cold (``make test``, extracted core, the other blocks schematic). These
+figures stand in signoff/pending.
 
 2. Analysis
 ===========
 
 The stage-gain table (``make stage-gain``, doc/stage_gain.csv, schematic)
-gives one stage in place a maximum available gain of 8.7, 7.3 and 6.4 dB at
-130, 140 and 150 GHz at tt, and 6.2, 5.4 and 4.6 dB at slow_cold. Three
-stages therefore hold at most 21.8 dB at 140 GHz at tt and 13.9 dB at
-150 GHz at slow_cold before any network. The table was 0.1 to 0.3 dB lower
-before R_E was added, when attempts 1 and 2 were made.
+gives one stage in place a maximum available gain of 8.6, 7.2 and 6.3 dB at
+130, 140 and 150 GHz at tt, and 6.2, 5.3 and 4.6 dB at slow_cold. Three
+stages therefore hold at most 21.7 dB at 140 GHz at tt and 13.8 dB at
+150 GHz at slow_cold before any network. The table is made on the core's
+schematic as it now stands, without wire loads; with the 5 fF estimate of
+attempts 1 to 3 it read about 0.05 dB more, and before R_E was added, when
+attempts 1 and 2 were made, 0.1 to 0.3 dB less.
 
 At 140 GHz the stage wants a source of about 15 + j57 ohm and a load of
 about 14 + j109 ohm (870 ohm in parallel with 126 pH). A stub that tunes the
@@ -36,7 +38,7 @@ reaches 20.7 dB at 140 GHz at tt, and the same search with Q = 15 reaches
 14.3 dB (design/match_design.py on design/stage_ports.sp, plus the
 extended search of attempt 2).
 
-The slow_cold band edge has 13.9 dB of stage gain against four networks
+The slow_cold band edge has 13.8 dB of stage gain against four networks
 that cost 6 to 8 dB, so s21_band at slow_cold is out of reach by a wide
 margin in this architecture. gain_typ misses by about 1.3 dB.
 
@@ -119,17 +121,75 @@ C_E near 150 fF stages 2 and 3 have a stability factor of 0.81 to 0.95
 across the band at fast_hot, so the design was returned to a 1.5 pF C_E,
 a plain RF short, and R_E kept only for its DC degeneration.
 
-6. What would close the rows
+6. Attempt 4: networks fitted on the extracted core
+===================================================
+
+The core was drawn (layout/lna_core.py) and extracted with wire resistance.
+The drawn paths that Magic leaves out are carried in lna_top: the base and
+collector straps (4.7 pH and 2.3 ohm each), the emitter path (5.6 pH) and the
+in-core vc strips (55 to 86 pH), all worked out from the drawing (design
+notes, section 5). Each stub ends in its own RF short (cap_cmim) in its match
+cell, after the review of the drawn core (design review, E1). The sixteen
+element values of the four match cells were fitted by Nelder-Mead on sp_on
+and noise at tt, slow_cold and fast_hot at once (design/tune_match.py), with
+S21 at 140 GHz at tt as the objective and these constraints: S11 of -8 dB or
+better at fast_hot and -7 dB everywhere, mu above 1, NF of 8 dB or less,
+every series line at least as long as its drawn gap, L_E at least 10 pH with
+the drawn emitter path, and the input block at 0.5 pF or less for the
+wake-up. The stage current stays at 0.7 mA. Two fits from different starts
+(the last cells, and a cascade of stage S-parameters from
+design/match_design.py) ended at the same 11.28 dB. After R_C was raised to
+centre vbc with mismatch (design notes 1.8) a shorter fit ended at 11.14 dB.
+The table below gives the figures of ``make test`` with the fitted cells.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - S21 at 140 GHz
+     - S21, 130 to 150 GHz
+     - S11, 130 to 150 GHz
+     - NF at 140 GHz
+   * - tt
+     - 11.16 dB
+     - 9.01 dB
+     - -12.8 dB
+     - 7.01 dB
+   * - slow_cold
+     - 7.24 dB
+     - 5.33 dB
+     - -13.5 dB
+     - 7.56 dB
+   * - fast_hot
+     - 15.18 dB
+     - 12.79 dB
+     - -10.8 dB
+     - 6.64 dB
+
+The fit ends with the stubs' RF shorts at their upper bound (40 um, about
+2.4 pF), the interstage lines at their drawn least (3.2 pH), L_E at its least
+and the input block at 0.5 pF, so the gain is held by the drawn parasitics and
+the Q of 15, not by the search. A cascade of the extracted stages
+(design/match_design.py, attempt 4's own drawing) priced them at 140 GHz at
+tt: 1 fF more on every base and collector costs 0.73 dB, 1 ohm more in every
+base and collector strap 0.69 dB, and 1 pH more on every emitter ground
+0.08 dB. Against the schematic's 13.73 dB, the drawn core holds 4.9 to
+5.2 fF on each base and collector where 5 fF were assumed, but adds 2.3 ohm
+in every strap, 2.2 ohm of cuts from each emitter to C_E, and the feed and
+stub ground of the real drawing. The straps' resistance alone is worth about
+1.5 dB: with it set to zero, sp_on read 11.72 dB against 10.27 dB at tt with
+the same cells, in a scratch run made before the stubs got their own RF
+shorts.
+
+7. What would close the rows
 ============================
 
-The planned wire load of 5 fF on every RF node is more than half of a
-collector's 8.5 fF, and the stub that tunes it sets the loss. With 2 fF on
-the RF nodes and the networks fitted again for gain at tt (design/tune_match.py,
-400 evaluations, a scratch copy of the schematic), S21 at 140 GHz reaches
-15.08 dB at tt, with S11 of -14.3 dB, while the band minimum stays at
-12.9 dB at tt and 8.6 dB at slow_cold. The drawn and extracted core decides
-which figure holds, so gain_typ stays open until then, and s21_band at
-slow_cold stays out of reach either way.
+The drawn and extracted core settles gain_typ at 11.2 dB at tt, 3.8 dB
+short, after four attempts. The schematic's earlier forecast of 15.08 dB
+with 2 fF wire loads did not hold, because the drawing needs about 5 fF on
+each base and collector and a few ohm in each strap to reach TopMetal2 ports.
+The row stays unmet and pending with its extracted figure. s21_band at
+slow_cold stays out of reach as analysed in section 2, at 5.33 dB.
 
 Each of the following changes the specification or the architecture and is
 not taken here: inductors and lines with a Q well above 15 (the loss of the
