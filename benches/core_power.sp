@@ -15,17 +15,18 @@ xiref  vb     vdd   0     bench_iref
 * ------------------------------------------------------------------------------
 * Collector feeds and emitter returns
 * ------------------------------------------------------------------------------
-* Each collector is fed from its vc port through the DC resistance of its stub
-* (R for a Q of 15 at 140 GHz, about 65 pH) and of the drawn collector strap.
-* Stage 1 returns through the drawn emitter path and L_E (about 13 pH in all),
-* stages 2 and 3 through their drawn emitter paths.  A refit of the networks
-* moves these by well under an ohm, against 500 ohm of R_C.
-rfeed1 vc1    c1    11.2
-rfeed2 vc2    c2    11.2
-rfeed3 vc3    c3    11.2
-rret1  e1     0     0.8
-rret2  e2     0     0.2
-rret3  e3     0     0.2
+* Each collector is fed from its vc port through the DC resistance of its
+* match cell's feed rsil (18.5 ohm) and stub (R for a Q of 15 at 140 GHz,
+* about 4 ohm), and of the drawn collector strap (2.6 ohm).  Stage 1 returns
+* through the drawn emitter path and L_E (about 10 pH in all), stages 2 and 3
+* through their drawn emitter paths.  A refit of the networks moves these by
+* well under an ohm, against 548 ohm of R_C.
+rfeed1 vc1    c1    25
+rfeed2 vc2    c2    25
+rfeed3 vc3    c3    25
+rret1  e1     0     0.6
+rret2  e2     0     0.35
+rret3  e3     0     0.35
 
 xdut   b1 b2 b3 c1 c2 c3 e1 e2 e3 vc1 vc2 vc3 vb vdd 0 lna_core
 

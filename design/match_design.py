@@ -23,14 +23,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import tune_match  # noqa: E402
 
 QUAL, Z0_LINE, FQ = 15.0, 60.0, 140e9
-NAMES = ["in.lline", "in.lbase", "in.lemit", "in.wblk",
-         "12.lstub", "12.lline", "12.wblk", "23.lstub", "23.lline", "23.wblk",
-         "out.lstub", "out.lline", "out.wblk", "12.wdec", "23.wdec", "out.wdec"]
-BOUNDS = [(5e-12, 200e-12) if "wblk" not in name else (3e-6, 40e-6) for name in NAMES]
-# the input block stays at 0.5 pF or less, so that it charges within the wake-up
-BOUNDS[NAMES.index("in.wblk")] = (3e-6, 18e-6)
-for name in ("12.wdec", "23.wdec", "out.wdec"):
-    BOUNDS[NAMES.index(name)] = (12e-6, 40e-6)
+SHORT = {"lna_match_in": "in", "lna_match_12": "12", "lna_match_23": "23", "lna_match_out": "out"}
+NAMES = [f"{SHORT[cell]}.{name}" for cell, name in tune_match.TUNED]
 
 
 def read_ports(path):
@@ -167,12 +161,9 @@ def main():
         total += 20 * max(0, hot[1] - (tune_match.S11_FAST_HOT - 1)) + sum(20 * max(0, f[1] - (tune_match.S11_ANY - 1)) for f in figures)
         return total - tt[2]
 
-    # least lengths from the drawing, as in the fit on the netlist
-    minima = tune_match.drawn_minima()
-    floors = {f"in.lemit": 10e-12 - minima.pop("emitter_ground")}
-    short = {"lna_match_in": "in", "lna_match_12": "12", "lna_match_23": "23", "lna_match_out": "out"}
-    floors.update({f"{short[cell]}.{name}": least for (cell, name), least in minima.items()})
-    bounds = [(np.log(max(low, floors.get(name, 0))), np.log(high)) for name, (low, high) in zip(NAMES, BOUNDS)]
+    # the same bounds as the fit on the netlist, drawn least lengths included
+    low, high = tune_match.bounds()
+    bounds = list(zip(np.log(low), np.log(high)))
     result = differential_evolution(cost, bounds, seed=arguments.seed, maxiter=arguments.generations, popsize=25, tol=1e-6, polish=True)
     values = np.exp(result.x)
     for k, (frequency, y3, y2) in enumerate(corners):
@@ -183,11 +174,8 @@ def main():
     print(f"cost {result.fun:.3f}")
     if arguments.write:
         texts = {name: (tune_match.ROOT / f"cells/{name}.spice").read_text() for name in tune_match.CELLS}
-        order = [f"{short}.{name}" for short, name in
-                 [({"lna_match_in": "in", "lna_match_12": "12", "lna_match_23": "23", "lna_match_out": "out"}[cell], name)
-                  for cell, name in tune_match.TUNED]]
-        final = tune_match.with_values(texts, [values[NAMES.index(key)] for key in order])
-        for cell in ("lna_match_in", "lna_match_12", "lna_match_23", "lna_match_out"):
+        final = tune_match.with_values(texts, values)
+        for cell in SHORT:
             (tune_match.ROOT / f"cells/{cell}.spice").write_text(final[cell])
 
 

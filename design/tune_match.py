@@ -185,6 +185,25 @@ def feasible(figures):
                     for c in figures.values()))
 
 
+def bounds():
+    """Least and greatest value of each tuned element, in the order of TUNED."""
+    low = np.array([LIMITS[name[0]][0] for _, name in TUNED])
+    high = np.array([LIMITS[name[0]][1] for _, name in TUNED])
+    # L_E stays a real degeneration of stage 1, for its noise and input match:
+    # 10 pH in all with the drawn emitter path that lna_top carries.
+    minima = drawn_minima()
+    low[TUNED.index(("lna_match_in", "lemit"))] = 10e-12 - minima.pop("emitter_ground")
+    for key, least in minima.items():
+        low[TUNED.index(key)] = max(low[TUNED.index(key)], least)
+    # The input block charges through R_B at the enable edge; above 0.5 pF
+    # (18 um) the supply current is still settling 50 ns later.
+    high[TUNED.index(("lna_match_in", "wblk"))] = 18e-6
+    # each stub's RF short stays well below its reactance, at 0.2 pF or more
+    for cell in ("lna_match_12", "lna_match_23", "lna_match_out"):
+        low[TUNED.index((cell, "wdec"))] = 12e-6
+    return low, high
+
+
 def main():
     # scipy is needed only by the fit, not by the tests that import this module
     from scipy.optimize import minimize
@@ -210,20 +229,7 @@ def main():
     folders = {corner: tempfile.mkdtemp(prefix=f"tune_{corner}_") for corner in CORNERS}
     for folder in folders.values():
         spiceinit(folder)
-    low = np.array([LIMITS[name[0]][0] for _, name in TUNED])
-    # L_E stays a real degeneration of stage 1, for its noise and input match:
-    # 10 pH in all with the drawn emitter path that lna_top carries.
-    minima = drawn_minima()
-    low[TUNED.index(("lna_match_in", "lemit"))] = 10e-12 - minima.pop("emitter_ground")
-    for key, least in minima.items():
-        low[TUNED.index(key)] = max(low[TUNED.index(key)], least)
-    high = np.array([LIMITS[name[0]][1] for _, name in TUNED])
-    # The input block charges through R_B at the enable edge; above 0.5 pF
-    # (18 um) the supply current is still settling 50 ns later.
-    high[TUNED.index(("lna_match_in", "wblk"))] = 18e-6
-    # each stub's RF short stays well below its reactance, at 0.2 pF or more
-    for cell in ("lna_match_12", "lna_match_23", "lna_match_out"):
-        low[TUNED.index((cell, "wdec"))] = 12e-6
+    low, high = bounds()
     start = np.clip(start, low, high)
     best = {"cost": math.inf}
 

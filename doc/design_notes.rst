@@ -35,8 +35,8 @@ fitted amplifier reached 13.7 dB on the schematic with 5 fF wire loads. The
 stage's maximum available gain in place is 7.2 dB, and the stub that tunes
 each collector has a parallel loss resistance comparable with the optimum
 collector load, so each interstage network costs 2 to 3 dB. On the drawn and
-extracted core the networks, fitted again, reach 11.2 dB, because the
-drawing adds about 2.3 ohm to every base and collector strap and 2.2 ohm to
+extracted core the networks, fitted again, reach 11.1 dB, because the
+drawing adds about 2.4 ohm to every base and collector strap and 2.2 ohm to
 every emitter on top of its node capacitance. The four attempts and the
 analysis are in doc/attempts/gain.rst. The rows gain_typ and s21_band stay
 open.
@@ -184,6 +184,39 @@ purpose, and fails on any ngspice error.
 ``ngspice -b`` exits 0 after a deck error. The stage-gain job fails on any
 log line that starts with "error" and deletes its old outputs before a run.
 
+2.11 Core power bench fed as before the stub change
+---------------------------------------------------
+
+benches/core_power.sp fed each collector through 11.2 ohm, the stub and
+strap resistance of the networks before each stub got its own RF short and
+its 18 ohm feed rsil. The feeds are now 25 ohm (rsil, stub and strap) and the
+returns 0.6 and 0.35 ohm. The power at tt moved from 3.271 mW to 3.268 mW.
+
+2.12 Schematic label on extracted runs
+--------------------------------------
+
+signoff's values.csv calls a run "schematic" while any cell of the bench is
+one, and the switch, match cells and bench circuits always are, so the first
+crossings and mismatch tables labelled extracted-core runs as schematic. The
+jobs now read how lna_core was simulated from the cells of each run and
+write "core extracted" beside signoff's label.
+
+2.13 Disabled current at -20 C
+------------------------------
+
+At -20 C the off bench prints under 1 nA, which signoff takes for a figure
+that lacks its unit prefix and leaves out. The crossings job runs the off
+bench at 85 C only, where the row is set.
+
+2.14 Stability margin in the network fit
+----------------------------------------
+
+The fit first held mu_min at 1.0005 or more with a steep penalty, but near
+1 GHz the DC blocks hold mu at about 1.0001 whatever the networks, so the fit
+gave gain away for a margin that it could not reach (9.75 dB against
+10.30 dB at tt). It now asks for mu above 1.00002, which the row (mu above 1)
+needs.
+
 3. Checks of the tools
 ======================
 
@@ -208,8 +241,8 @@ collector strap costs 3.3 dB at 140 GHz at tt, while the strap inductance
 costs nothing that the networks cannot absorb. Each bar is now widened on
 Metal1 inside the substrate ring for 15 to 16 Via1 cuts, runs to its port on
 Metal2 and Metal3 in parallel, and rises through arrays of 27 to 32 cuts per
-level, 8 TopVia1 and 2 TopVia2. The strap is 2.36 ohm at the base and
-2.32 ohm at the collector.
+level, 8 TopVia1 and 2 TopVia2. The strap is 2.42 ohm at the base and
+2.36 ohm at the collector.
 
 4.2 C_E over the HBT
 --------------------
@@ -280,6 +313,20 @@ Arrays of more than 3 by 3 cuts need 0.29 um spacing in one direction, and
 cuts snapped one by one to the 5 nm grid came out 0.185 um and 0.215 um. The
 script widens the spacing in one direction only and snaps the array's origin.
 
+4.9 vc strips counted as lines
+------------------------------
+
+The stubs' RF short was first C_C, at the far end of a 105 um in-core strip
+from each vc port, and each stub was held at least as long as that strip at
+0.4 pH per um (42 pH). With its return in the vss plane 24 to 56 um away the
+strip is a loop of 55 to 86 pH (section 5.1), more than some of the fitted
+stubs, and the three stubs shared one ground return through the plane.
+Each stub now ends in its own RF short (cap_cmim) in its match cell,
+grounded with the network. The strip and C_C carry only the feed, lna_top
+holds each strip at its loop inductance, and an 18 ohm rsil in the match
+cell damps the feed's resonance near 25 GHz. On the same networks S21 at
+140 GHz at tt rose from 10.5 dB to 11.2 dB before they were fitted again.
+
 5. Extraction and drawn paths
 =============================
 
@@ -293,7 +340,7 @@ carried in lna_top by hand, and so is the inductance of the emitter path. The
 replica returns its emitter current on vss, which touches every npn13G2, so
 its return (drawn like a stage's e path) is not in the extraction, while a
 stage's e path (7.7 ohm to R_E) is. The bias bench reads the stage currents
-within 1 % of the replica's at tt, so the difference is small.
+within 2 % of the replica's at tt, so the difference is small.
 
 Every figure below is printed by layout/lna_core.py from the drawn geometry
 (``make gds``, build/gds/lna_core.distances), with the kit's typical stack
@@ -327,10 +374,10 @@ The table below lists the drawn paths that lna_top and the match cells carry.
      - 5.61 pH
      - lepath in lna_top (e2, e3 to vss; e1 in series with L_E)
    * - Base bar to b port
-     - 4.74 pH, 2.36 ohm
+     - 4.74 pH, 2.42 ohm
      - lbstrap, rbstrap in lna_top
    * - Collector bar to c port
-     - 4.59 pH, 2.32 ohm
+     - 4.59 pH, 2.36 ohm
      - lcstrap, rcstrap in lna_top
    * - rfin side to b1
      - 36 um (14.4 pH)
@@ -389,3 +436,13 @@ it holds e.
 
 The base-to-collector coupling of the drawing is 0.19 fF in each stage,
 against the unit's own Cbc of about 1.7 fF.
+
+5.3 Strap resistance of three metals
+------------------------------------
+
+The layout script first priced the route from each bar to its port as three
+metals in parallel (Metal2 to Metal4), as it was first drawn, after the
+route had become Metal2 with a narrower Metal3. The straps are 2.42 ohm at
+the base and 2.36 ohm at the collector, not 2.36 and 2.32 ohm. lna_top
+carries the corrected figures, and S21 at 140 GHz at tt moved from 11.16 dB
+to 11.13 dB (``make test``, extracted core).

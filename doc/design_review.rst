@@ -318,5 +318,5 @@ vss port and the ground of the match cells and benches (a scratch copy of
 lna_top, extracted core, sp_on, sp_off and kick at the three corners). mu
 stays at 1.000015 to 1.000016 enabled and disabled at every corner in both
 cases, as without the inductance, and kick_decay is 0.014, 0.017 and 0.010
-at tt, slow_cold and fast_hot. S21 at 140 GHz at tt reads 11.50 dB with
-25 pH and 11.46 dB with 50 pH, against 11.16 dB with none.
+at tt, slow_cold and fast_hot. S21 at 140 GHz at tt reads 11.47 dB with
+25 pH and 11.43 dB with 50 pH, against 11.13 dB with none.

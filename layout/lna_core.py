@@ -26,9 +26,7 @@ VIA_SIZE  = {1: 0.19, 2: 0.19, 3: 0.19, 4: 0.19, 5: 0.42, 6: 0.90}
 VIA_SPACE = {1: 0.22, 2: 0.22, 3: 0.22, 4: 0.22, 5: 0.42, 6: 1.06}
 VIA_WIDE  = {1: 0.29, 2: 0.29, 3: 0.29, 4: 0.29, 5: 0.42, 6: 1.06}
 
-# metal landing of each level in a stack: small ones for DC, wide arrays
-# where current or RF flows
-THIN = {1: 0.40, 2: 0.40, 3: 0.40, 4: 0.40, 5: 0.62, 6: 1.90, 7: 2.00}
+# metal landing of each level in a stack, wide enough for arrays of cuts
 WIDE = {1: 1.73, 2: 1.73, 3: 1.73, 4: 1.73, 5: 1.46, 6: 2.10, 7: 2.00}
 # enclosure of a via level by the metal below and above it
 ENCLOSURE = {1: (0.05, 0.05), 2: (0.05, 0.05), 3: (0.05, 0.05), 4: (0.05, 0.05), 5: (0.10, 0.42), 6: (0.50, 0.50)}
@@ -136,20 +134,15 @@ def vias(level, x1, y1, x2, y2):
     return columns * rows
 
 
-def stack(x, y, low, high, landing=THIN):
-    """Via stack from metal low to metal high, each level filled with cuts.
-
-    Returns the resistance of its cuts.
-    """
+def stack(x, y, low, high):
+    """Via stack from metal low to metal high, each level filled with cuts."""
     for level in range(low, high + 1):
-        half = landing[level] / 2
+        half = WIDE[level] / 2
         metal(level, x - half, y - half, x + half, y + half)
-    ohms = 0.0
     for level in range(low, high):
         below, above = ENCLOSURE[level]
-        half = min(landing[level] / 2 - below, landing[level + 1] / 2 - above)
-        ohms += CUT_OHM[level] / vias(level, x - half, y - half, x + half, y + half)
-    return ohms
+        half = min(WIDE[level] / 2 - below, WIDE[level + 1] / 2 - above)
+        vias(level, x - half, y - half, x + half, y + half)
 
 
 def pad_stack(pad, low, high):
@@ -295,14 +288,12 @@ def e_port(x):
         vias(6, x - 0.45, y - 0.45, x + 0.45, y + 0.45)
 
 
-CUTS = {}
-
-
 def draw_stage(x, role):
+    """One stage or the replica; returns the cut resistance of the base and
+    collector paths of a stage."""
     # base and collector leave on opposite sides, up to the top edge
-    CUTS["b"] = bar_to_metal2(x, BASE_PAD, BASE_M2)
-    CUTS["c"] = bar_to_metal2(x, COLL_PAD, COLL_M2)
-    CUTS["c"] += port_route(x, COLL_M2, COLL_M3, PORT_X["c"])
+    cuts = {"b": bar_to_metal2(x, BASE_PAD, BASE_M2), "c": bar_to_metal2(x, COLL_PAD, COLL_M2)}
+    cuts["c"] += port_route(x, COLL_M2, COLL_M3, PORT_X["c"])
     # R_B head into the base route
     metal(2, x + RB_X, BAND_Y[0], x + RB_X + 0.5, RB_Y0 + 9.78)
     metal(2, x + RB_X, BAND_Y[0], x + BASE_M2[0], BAND_Y[1])
@@ -346,11 +337,12 @@ def draw_stage(x, role):
         metal(6, x - NECK, e_pad[1], x + NECK, BAND1 - 1.0)
         # collector on vb
         metal(2, x + PORT_X["c"] - 0.3, VB_RAIL[0], x + PORT_X["c"] + 0.3, PORT_LOW)
-        return
+        return None
 
-    CUTS["b"] += port_route(x, BASE_M2, BASE_M3, PORT_X["b"])
+    cuts["b"] += port_route(x, BASE_M2, BASE_M3, PORT_X["b"])
     # R_E e pad bridged to the C_E top plate
     metal(6, x + CAP_W / 2 - TM1_INSET_X - 0.3, e_pad[1], e_pad[2] + 0.13, e_pad[3])
+    return cuts
 
 
 def draw_column(index, role):
@@ -361,8 +353,8 @@ def draw_column(index, role):
     metal(1, x + 0.6, VSS_RAIL[0], x + 1.2, Y_Q + RING_OUT[1])
     if role == "dummy":
         draw_dummy(x)
-    else:
-        draw_stage(x, role)
+        return None
+    return draw_stage(x, role)
 
 
 # ------------------------------------------------------------------------------
@@ -391,8 +383,11 @@ def bottom_to_top2(x, y):
 # ------------------------------------------------------------------------------
 # Core
 # ------------------------------------------------------------------------------
+stage_cuts = {}
 for index, role in enumerate(ROLES):
-    draw_column(index, role)
+    cuts = draw_column(index, role)
+    if role.startswith("q"):
+        stage_cuts[role] = cuts
 
 x_first, x_last = column_x(0), column_x(len(ROLES) - 1)
 x_replica = column_x(ROLES.index("replica"))
@@ -420,7 +415,7 @@ metal(5, bx - 0.5, BAND1B + 0.6, bx + 0.5, VB_RAIL[0] - 0.6)
 # vss port over the first dummy, and along the top edge to the replica's
 # emitter return
 metal(1, x_first - 0.5, Y_Q + RING_OUT[3], x_first + 0.5, PAD_Y)
-stack(x_first, PAD_Y, 1, 7, WIDE)
+stack(x_first, PAD_Y, 1, 7)
 metal(7, x_first - 1.0, -2.0, x_replica + 1.0, 0.0)
 
 # band 2: C_C behind each stage, C_D at the ends; C_B reaches into it
@@ -479,7 +474,7 @@ right_finger = stages[-1] + PORT_X["vc"] + VC_STRIP + 5.0
 metal(7, right_finger, plane_top, x_last + half, PAD_Y)
 metal(7, x_last - 1.0, -2.0, x_last + half, 0.0)
 metal(1, x_last - 0.5, Y_Q + RING_OUT[3], x_last + 0.5, PAD_Y)
-stack(x_last, PAD_Y, 1, 7, WIDE)
+stack(x_last, PAD_Y, 1, 7)
 for x in stages + [x_first, x_last]:
     plate_to_plane(x, min(BAND2, plane_top), band2_bottom)
 for x in (x_first, x_last):
@@ -501,8 +496,7 @@ label(7, "vdd", x_first, (VDD_RAIL[0] + VDD_RAIL[1]) / 2)
 # ------------------------------------------------------------------------------
 # Distances and inductances of the drawn paths
 # ------------------------------------------------------------------------------
-# Each series line must be at least as long as the gap it bridges, and each
-# stub at least as long as the in-core strip from its port to C_C.  Magic
+# Each series line must be at least as long as the gap it bridges.  Magic
 # extracts no inductance, so the drawn paths below are kept in lna_top.
 def bar_ph(length, width, thickness):
     """Partial self-inductance of a straight rectangular bar, lengths in um."""
@@ -530,17 +524,17 @@ def emitter_ground_ph():
     return rise + plate + vias_up
 
 
-def port_strap_ohm(strap, cuts):
-    """Cuts and the three parallel metals from a bar to its port; Magic leaves them out."""
+def port_strap_ohm(strap, second, cuts):
+    """Cuts, and Metal2 and Metal3 in parallel, from a bar to its port; Magic leaves them out."""
     rise = BAND_Y[0] - (Y_Q + strap[3])
-    width = strap[2] - strap[0]
+    widths = (strap[2] - strap[0]) + (second[2] - second[0])
     run = abs(PORT_X["b" if strap[0] < 0 else "c"] - (strap[0] + strap[2]) / 2)
-    squares = rise / width + run / (BAND_Y[1] - BAND_Y[0])
-    return cuts + METAL2_OHM / 3 * squares
+    squares = rise / widths + run / (2 * (BAND_Y[1] - BAND_Y[0]))
+    return cuts + METAL2_OHM * squares
 
 
 def port_strap_ph(strap):
-    """Bar contact, up and over on Metal2 to Metal4, up the port stack to TopMetal2."""
+    """Bar contact, up and over on Metal2 and Metal3, up the port stack to TopMetal2."""
     rise = (BAND_Y[0] + BAND_Y[1]) / 2 - Y_Q
     run = abs(PORT_X["b" if strap[0] < 0 else "c"] - (strap[0] + strap[2]) / 2)
     routes = STACK_Z["Metal3"] + 0.245 - (STACK_Z["Metal2"] - 0.245)
@@ -575,8 +569,8 @@ for number, x in enumerate(stages, start=1):
     report.append(f"{f'vc{number}_loop':18s} {vc_loop_ph(x + PORT_X['vc']):6.2f} pH")
 report.append(f"{'base_strap':18s} {port_strap_ph(BASE_M2):6.2f} pH")
 report.append(f"{'collector_strap':18s} {port_strap_ph(COLL_M2):6.2f} pH")
-report.append(f"{'base_strap':18s} {port_strap_ohm(BASE_M2, CUTS['b']):6.2f} ohm")
-report.append(f"{'collector_strap':18s} {port_strap_ohm(COLL_M2, CUTS['c']):6.2f} ohm")
+report.append(f"{'base_strap':18s} {port_strap_ohm(BASE_M2, BASE_M3, stage_cuts['q1']['b']):6.2f} ohm")
+report.append(f"{'collector_strap':18s} {port_strap_ohm(COLL_M2, COLL_M3, stage_cuts['q1']['c']):6.2f} ohm")
 print("\n".join(report))
 
 output = globals().get("output", "build/gds/lna_core.gds")

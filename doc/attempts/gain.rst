@@ -12,7 +12,7 @@ estimated wire loads (5 fF on every RF node), each run with the netlist in
 ngspice at the three corners of the locked limits, and reached 13.73 dB at
 140 GHz at tt. Attempt 4 was made on the drawn and extracted core with the
 drawn paths that the extraction leaves out carried in lna_top, and reaches
-11.16 dB at tt, with a band minimum of 9.01 dB at tt and 5.33 dB at
+11.13 dB at tt, with a band minimum of 8.99 dB at tt and 5.30 dB at
 slow_cold (``make test``, extracted core, the other blocks schematic). These
 figures stand in signoff/pending.
 
@@ -126,7 +126,7 @@ a plain RF short, and R_E kept only for its DC degeneration.
 
 The core was drawn (layout/lna_core.py) and extracted with wire resistance.
 The drawn paths that Magic leaves out are carried in lna_top: the base and
-collector straps (4.7 pH and 2.3 ohm each), the emitter path (5.6 pH) and the
+collector straps (4.7 pH and 2.4 ohm each), the emitter path (5.6 pH) and the
 in-core vc strips (55 to 86 pH), all worked out from the drawing (design
 notes, section 5). Each stub ends in its own RF short (cap_cmim) in its match
 cell, after the review of the drawn core (design review, E1). The sixteen
@@ -139,7 +139,8 @@ the drawn emitter path, and the input block at 0.5 pF or less for the
 wake-up. The stage current stays at 0.7 mA. Two fits from different starts
 (the last cells, and a cascade of stage S-parameters from
 design/match_design.py) ended at the same 11.28 dB. After R_C was raised to
-centre vbc with mismatch (design notes 1.8) a shorter fit ended at 11.14 dB.
+centre vbc with mismatch (design notes 1.8) a shorter fit ended at 11.14 dB,
+and the strap resistance as corrected later (design notes 5.3) takes 0.03 dB.
 The table below gives the figures of ``make test`` with the fitted cells.
 
 .. list-table::
@@ -151,20 +152,20 @@ The table below gives the figures of ``make test`` with the fitted cells.
      - S11, 130 to 150 GHz
      - NF at 140 GHz
    * - tt
-     - 11.16 dB
-     - 9.01 dB
+     - 11.13 dB
+     - 8.99 dB
      - -12.8 dB
-     - 7.01 dB
+     - 7.02 dB
    * - slow_cold
-     - 7.24 dB
-     - 5.33 dB
+     - 7.21 dB
+     - 5.30 dB
      - -13.5 dB
-     - 7.56 dB
+     - 7.57 dB
    * - fast_hot
-     - 15.18 dB
-     - 12.79 dB
+     - 15.15 dB
+     - 12.77 dB
      - -10.8 dB
-     - 6.64 dB
+     - 6.65 dB
 
 The fit ends with the stubs' RF shorts at their upper bound (40 um, about
 2.4 pF), the interstage lines at their drawn least (3.2 pH), L_E at its least
@@ -174,7 +175,7 @@ the Q of 15, not by the search. A cascade of the extracted stages
 tt: 1 fF more on every base and collector costs 0.73 dB, 1 ohm more in every
 base and collector strap 0.69 dB, and 1 pH more on every emitter ground
 0.08 dB. Against the schematic's 13.73 dB, the drawn core holds 4.9 to
-5.2 fF on each base and collector where 5 fF were assumed, but adds 2.3 ohm
+5.2 fF on each base and collector where 5 fF were assumed, but adds 2.4 ohm
 in every strap, 2.2 ohm of cuts from each emitter to C_E, and the feed and
 stub ground of the real drawing. The straps' resistance alone is worth about
 1.5 dB: with it set to zero, sp_on read 11.72 dB against 10.27 dB at tt with
@@ -184,12 +185,12 @@ shorts.
 7. What would close the rows
 ============================
 
-The drawn and extracted core settles gain_typ at 11.2 dB at tt, 3.8 dB
+The drawn and extracted core settles gain_typ at 11.1 dB at tt, 3.9 dB
 short, after four attempts. The schematic's earlier forecast of 15.08 dB
 with 2 fF wire loads did not hold, because the drawing needs about 5 fF on
 each base and collector and a few ohm in each strap to reach TopMetal2 ports.
 The row stays unmet and pending with its extracted figure. s21_band at
-slow_cold stays out of reach as analysed in section 2, at 5.33 dB.
+slow_cold stays out of reach as analysed in section 2, at 5.30 dB.
 
 Each of the following changes the specification or the architecture and is
 not taken here: inductors and lines with a Q well above 15 (the loss of the

@@ -34,47 +34,49 @@ are never drawn). Rows marked open stand in signoff/pending.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| S21 at 140 GHz, typical | at least 15 dB | 11.16 dB | | | open |
-| S21, least from 130 to 150 GHz | at least 12 dB | 9.01 dB | 5.33 dB | 12.79 dB | open |
-| S11, greatest from 130 to 150 GHz | at most -7 dB | -12.76 dB | -13.47 dB | -10.78 dB | met |
-| Noise figure at 140 GHz | at most 10 dB | 7.01 dB | 7.56 dB | 6.64 dB | met |
+| S21 at 140 GHz, typical | at least 15 dB | 11.13 dB | | | open |
+| S21, least from 130 to 150 GHz | at least 12 dB | 8.99 dB | 5.30 dB | 12.77 dB | open |
+| S11, greatest from 130 to 150 GHz | at most -7 dB | -12.78 dB | -13.48 dB | -10.81 dB | met |
+| Noise figure at 140 GHz | at most 10 dB | 7.02 dB | 7.57 dB | 6.65 dB | met |
 | mu, least from 1 to 300 GHz, enabled | above 1 | 1.000016 | 1.000016 | 1.000015 | met |
 | mu, least from 1 to 300 GHz, disabled | above 1 | 1.000015 | 1.000015 | 1.000015 | met |
 | DC power, settled | at most 4 mW at tt | 3.26 mW | | | met |
 | Supply current error 50 ns after enable | at most 2 % | 0.016 % | 0.032 % | 0.003 % | met |
 | Supply current, disabled, 85 C | at most 2 uA | 0.089 uA | 0.020 uA | 0.377 uA | met |
 | Model S21 against transistors | within 0.5 dB | | | | open (no model) |
-| S21 at 140 GHz, stretch | at least 15 dB | 11.16 dB | 7.24 dB | 15.18 dB | missed (stretch) |
-| Noise figure at 140 GHz, stretch | at most 8 dB | 7.01 dB | 7.56 dB | 6.64 dB | met (stretch) |
+| S21 at 140 GHz, stretch | at least 15 dB | 11.13 dB | 7.21 dB | 15.15 dB | missed (stretch) |
+| Noise figure at 140 GHz, stretch | at most 8 dB | 7.02 dB | 7.57 dB | 6.65 dB | met (stretch) |
 | Stage currents, sigma/mean, 20 samples | reported | 9.9 %, 12.3 %, 11.2 % | | | reported |
 | vdd less the iref pin (own row) | at least 0.15 V | 0.304 V | 0.152 V | 0.467 V | met |
 | Base-collector voltage, stages 1 to 3 (own rows) | -0.15 V to 0.3 V | +0.077 V | +0.176 V | -0.032 V | met |
 | Kick response, late over early peak (own row) | at most 0.25 | 0.014 | 0.016 | 0.010 | met |
 
 mu comes closest to 1 near 1 GHz, where both ports look into their small DC
-blocks. The bench reference delivers about 2 % less than its PTAT value at
-tt and 6 % less at slow_cold (doc/design_notes.rst, section 2.3).
+blocks. In the same run the bench reference delivers 688 uA at tt, 1.7 %
+below its PTAT value, and 550 uA at slow_cold, 6.8 % below
+(doc/design_notes.rst, section 2.3).
 
 The drawn core alone (`signoff run signoff/lna_core.toml`, verdict SIGNOFF
 PASS) has no DRC error, matches its schematic in LVS, draws 3.27 mW at tt on
 its own power bench and covers 19800 um2 (96 um by 206 um). Its extracted
 bases and collectors carry 4.9 to 5.2 fF each, with 0.19 fF from base to
-collector (doc/design_notes.rst, section 5).
+collector (`python3 design/node_caps.py` on the netlist of `make extract`,
+doc/design_notes.rst, section 5).
 
 The mismatch run (`make mismatch`, 20 fixed-seed samples, extracted core,
 doc/mismatch.csv) gives the spread below at tt.
 
 | Figure | Mean | Sigma | Least | Greatest |
 |---|---|---|---|---|
-| S21 at 140 GHz | 11.00 dB | 0.37 dB | 10.10 dB | 11.69 dB |
-| Noise figure at 140 GHz | 7.10 dB | 0.26 dB | 6.61 dB | 7.64 dB |
+| S21 at 140 GHz | 10.97 dB | 0.38 dB | 10.06 dB | 11.66 dB |
+| Noise figure at 140 GHz | 7.11 dB | 0.26 dB | 6.62 dB | 7.65 dB |
 | DC power | 3.30 mW | 0.22 mW | 2.85 mW | 3.74 mW |
 | iref headroom | 0.303 V | 0.006 V | 0.292 V | 0.311 V |
 
 At slow_cold the iref headroom has a least of 0.142 V, and at fast_hot one
 sample of vbc2 reaches -0.157 V; both stand in signoff/pending.
 
-The crossings run (`make crossings`, doc/crossings.csv) holds every bounded
+The crossings run (`make crossings`, extracted core, doc/crossings.csv) holds every bounded
 figure at the six crossings of supply, temperature and kit corners. Gain and
 noise there are recorded as measured: with slow HBTs at 85 C and 1.08 V,
 S21 at 140 GHz is 3.0 dB and the noise figure 10.2 dB.
@@ -100,14 +102,16 @@ The macro has the pins below. Voltages are with respect to vss.
 | en | digital input | 1.2 V CMOS, high enables, low powers down |
 
 The iref pin sits at the replica base voltage plus the drop of the series
-switch, 0.89 V at 27 C and 0.93 V at slow_cold, and with mismatch up to
-0.94 V at slow_cold, so the reference source must deliver its current with
+switch, 0.89 V at 27 C and 0.93 V at slow_cold (bias bench in `make test`,
+extracted core), and up to 0.94 V at slow_cold with mismatch (`make
+mismatch`), so the reference source must deliver its current with
 0.14 V of headroom at 1.08 V. The source must be powered from the macro's
 vdd and must never drive the pin above it. When the macro is disabled the
 pin rises to vdd, and the source must then stop without harm.
 
 The core's ports lie on its top edge as TopMetal2 pads, 2 um wide with 2 um
-between them, in the order below from left to right. The match networks and
+between them, in the order below from left to right (gaps as `make gds`
+prints them from the drawn layout). The match networks and
 the e ports share the top-metal ground around the core.
 
 | Port group | Pads | Gap |
