@@ -11,9 +11,10 @@ PDK_ROOT ?= /opt/pdk
 KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 GDS      := build/gds/lna_core.gds
+OSDI     := build/model/lna.osdi
 
-.PHONY: gds extract bench test signoff pytest stage-gain cascade match plots layout-png \
-        crossings mismatch clean
+.PHONY: gds extract model bench test signoff pytest stage-gain cascade match plots layout-png \
+        crossings mismatch compression duty-cycle clean
 
 # ------------------------------------------------------------------------------
 # Layout
@@ -23,6 +24,17 @@ gds: $(GDS)
 $(GDS): layout/lna_core.py
 	@mkdir -p $(dir $@)
 	$(KLAYOUT) -r layout/lna_core.py -rd output=$@
+
+# ------------------------------------------------------------------------------
+# Model
+# ------------------------------------------------------------------------------
+# The model bench compiles its own copy in each run folder. This one serves
+# the tests and the records.
+model: $(OSDI)
+
+$(OSDI): model/lna.va
+	@mkdir -p $(dir $@)
+	openvaf model/lna.va -o $@
 
 # The design jobs simulate the extracted core outside signoff.
 extract: $(GDS)
@@ -54,13 +66,13 @@ bench: $(GDS)
 # ------------------------------------------------------------------------------
 test: signoff pytest
 
-signoff: $(GDS)
+signoff: $(GDS) $(OSDI)
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  signoff run $$config || exit 1; \
 	done
 
-pytest: $(GDS)
+pytest: $(GDS) $(OSDI)
 	$(PYTHON) -m pytest -q tests
 
 # ------------------------------------------------------------------------------
@@ -75,7 +87,7 @@ cascade: extract
 match: extract
 	$(PYTHON) design/tune_match.py --evaluations 800 --write
 
-plots: extract
+plots: extract layout-png
 	$(PYTHON) design/plots.py
 
 # The picture is drawn from the GDS that make gds builds.
@@ -87,6 +99,13 @@ crossings: $(GDS)
 
 mismatch: $(GDS)
 	$(PYTHON) design/mismatch.py
+
+# Records from the model, fitted at each corner by the model bench
+compression: $(GDS)
+	$(PYTHON) model/records.py compression
+
+duty-cycle: $(GDS)
+	$(PYTHON) model/records.py duty-cycle
 
 clean:
 	rm -rf build

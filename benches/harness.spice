@@ -17,7 +17,7 @@ lgrid  ngrid  vdd    200p
 * counted in the macro's supply current.  That supply copies the macro's vdd
 * node, because a few millivolts of grid drop between the two sources move a
 * mirror in moderate inversion by several percent.  The output is 0.7 mA PTAT
-* (at 27 C), and the master carries four times as much.
+* (at 27 C).
 * The master carries four times the output current, so its gm recharges the
 * shared gate quickly when the output enters saturation at the enable edge and
 * its channel charge kicks the gate.  A 1:1 mirror of 4800 um by 3 um took

@@ -56,8 +56,10 @@ xrb3  vb   b3   vss  rppd  w=0.5u  l=9.35u  b=0
 * forward than first planned, which centres vbc in its window with mismatch
 * at slow_cold and fast_hot.  A PTAT reference makes this drop track the fall
 * of vbe with temperature.  Drawn 2 um wide, so each head takes eight cuts.
+* R_C2 is 4.2 um (about 580 ohm), because vbc2 spreads furthest to reverse
+* with mismatch at fast_hot and has room to spare at slow_cold.
 xrc1  vdd  vc1  vss  rppd  w=2u    l=3.95u  b=0
-xrc2  vdd  vc2  vss  rppd  w=2u    l=3.95u  b=0
+xrc2  vdd  vc2  vss  rppd  w=2u    l=4.2u   b=0
 xrc3  vdd  vc3  vss  rppd  w=2u    l=3.95u  b=0
 
 * ------------------------------------------------------------------------------

@@ -93,6 +93,14 @@ slow_cold reached only +0.25 V against +0.3 V. R_C is now 548 ohm (2 um by
 +0.18 V at slow_cold and -0.03 V at fast_hot. S21 at 140 GHz at tt fell by
 0.12 dB before the networks were fitted again.
 
+The next ``make mismatch`` still read vbc2 down to -0.157 V at fast_hot,
+while its highest sample at slow_cold was +0.244 V, so stage 2 had room on
+the forward side that stages 1 and 3 lack (vbc1 reaches +0.291 V). R_C2
+alone is now 4.2 um long (about 580 ohm). The same 20 samples then span
+-0.140 V to +0.266 V for vbc2, and every vbc of every stage lies in the
+window at tt, slow_cold and fast_hot. The mean S21 at 140 GHz at tt moved
+from 10.97 dB to 10.94 dB.
+
 1.9 iref headroom with mismatch
 -------------------------------
 
@@ -101,8 +109,10 @@ straps on top of R_E, which lifts vb by about 6 mV, so the iref headroom at
 slow_cold is 0.152 V against 0.159 V on the schematic. The own row holds,
 but ``make mismatch`` reads a least of 0.142 V over 20 samples at slow_cold,
 with a mean of 0.151 V. The replica and the stages carry the same cuts, so
-the stage currents are not moved. The pin table states the headroom that the
-reference source needs with mismatch.
+the stage currents are not moved. A series switch four times as wide gains
+4 mV and leaks 1.47 uA at fast_hot and 85 C, so it was not kept
+(doc/attempts/iref_headroom.rst). The datasheet's pin table states the
+headroom that the reference source needs with mismatch.
 
 2. Testbenches
 ==============
@@ -446,3 +456,48 @@ route had become Metal2 with a narrower Metal3. The straps are 2.42 ohm at
 the base and 2.36 ohm at the collector, not 2.36 and 2.32 ohm. lna_top
 carries the corrected figures, and S21 at 140 GHz at tt moved from 11.16 dB
 to 11.13 dB (``make test``, extracted core).
+
+6. Model
+========
+
+6.1 Model decks without the enable buffer
+-----------------------------------------
+
+The model decks first included only the kit's models and the harness, and
+ngspice stopped on the unknown sg13g2_buf_1 of the bench's enable driver.
+signoff writes the kit cell into the bench's netlist only when the command
+bench lists it in cell, so the model bench now lists it, and every deck of
+the bench includes that netlist.
+
+6.2 Duty-cycle record with a current source at iref
+---------------------------------------------------
+
+The bench's PMOS mirror and kit buffer took seven times the CPU time of the
+model in a 140 GHz transient, which puts 100 periods of 1 us near two hours
+a corner. A current source in place of the mirror ran fast, but with en low
+the model's iref pin takes only 1 nS, so the source kept pushing 0.69 mA
+and the off-state supply current read 0.69 mA. The record now feeds iref
+from vdd through a resistor that gives the mirror's current into the
+enabled model, and en through 100 ohm from a pulse with 50 ps edges. It
+takes about 30 minutes a corner.
+
+6.3 Parameters in the control block
+-----------------------------------
+
+The duty-cycle deck first computed its stop time from a .param in the
+.control block, where ngspice does not see parameters, and the transient
+was refused. The deck now passes it with .csparam.
+
+6.4 First-order settling of the model
+-------------------------------------
+
+The transistors' supply current rises after a delay of about 3 ns and then
+settles within a few nanoseconds. One first-order lag, fitted by least
+squares over 200 ns after the edge, gives 9.2 ns at tt and 12.4 ns at
+slow_cold, so the model's supply current is still 1.5 % from its final
+value 50 ns after the edge at slow_cold, where the transistors read
+0.03 %. The same lag turns the model off, so in the duty-cycle record
+its supply current tails off for about 50 ns after each falling edge. The
+model keeps its one first-order state, so its settling errs on the slow
+side.
+

@@ -79,8 +79,8 @@ The table below lists the faults of the first review.
      - One circuit fault short
      - The specification asks for two faults in circuits
      - low
-     - A slip in lna_switch is planted now (it replaced the lna_core slip, see D3). The match-cell slip that moves the model's S21 comes with the model.
-     - fault switch_width_slip; match-cell fault pending
+     - Two circuit slips are planted: one in lna_switch (it replaced the lna_core slip, see D3) and a decimal slip in the first interstage stub, which moves the model's S21 from 11.12 dB to -16.31 dB at tt
+     - faults switch_width_slip (iref_headroom) and stub_length_slip (nf_140)
    * - A9
      - Later-stage noise underestimated
      - Stages 2 and 3 add 1.5 to 1.9 dB, not 0.7 dB
@@ -143,8 +143,8 @@ The table below lists the cases of the second review.
      - The Verilog-A model keeps amplifying when disabled
      - With en low for 90 % of a record the model still gives 15 dB
      - medium
-     - Not built yet. The model's gain and noise must follow its settled bias state, and its bench must show the output off with en low.
-     - pending (model)
+     - The model's gain, supply current and noise all follow one bias state that en drives through a first-order lag. With en low its S21 at 140 GHz is under -180 dB and its output noise is the output network's own thermal noise
+     - tests/test_model_disabled.py; model bench (s21_off_db, onoise_off_nv) at every corner; make duty-cycle
 
 4. Review of the changed plan
 =============================
@@ -230,7 +230,7 @@ the model was reviewed, with the test or run that now covers each.
      - The planted lna_core fault stops working once the core is drawn
      - With the layout key the benches simulate the extraction, so a patch to cells/lna_core.spice leaves vbc2 near +0.02 V and is not caught
      - high
-     - The circuit slip is planted in lna_switch (switch_width_slip, caught by iref_headroom at slow_cold); the layout slip patches layout/lna_core.py with build = "make -B gds" (rb_head_cut_missing, caught by lvs)
+     - The circuit slip is planted in lna_switch (switch_width_slip, caught by iref_headroom at slow_cold); the layout slip patches layout/lna_core.py with build = "make -B gds" (rb_head_cut_missing, caught by lvs); the model slip patches model/lna.va with build = "make model", and the model bench compiles lna.va in each run besides (model_pole_hertz, caught by model_s21)
      - faults check of signoff/lna.toml and signoff/lna_core.toml
    * - D4
      - The match cells' lines cannot bridge the drawn port gaps
@@ -291,7 +291,7 @@ drawn paths carried in lna_top.
      - R_C redrawn 2 um wide was not the same resistance
      - 2 um by 3.4 um is 474 ohm against 507 ohm, which moves vbc 22 to 25 mV toward reverse, about -0.12 V at fast_hot where the window ends at -0.15 V
      - low
-     - R_C is 2 um by 3.95 um (548 ohm); with the 18 ohm feed rsil the feed drops 0.39 V, 40 mV more than first planned, because make mismatch read vbc2 down to -0.188 V at fast_hot with 507 ohm (design notes 1.8). The window is kept.
+     - R_C is 2 um by 3.95 um (548 ohm); with the 18 ohm feed rsil the feed drops 0.39 V, 40 mV more than first planned, because make mismatch read vbc2 down to -0.188 V at fast_hot with 507 ohm. vbc2 still reached -0.157 V, so R_C2 alone is 4.2 um (design notes 1.8). The window is kept.
      - bias at every corner; make mismatch (vbc at tt, slow_cold and fast_hot, doc/mismatch.csv)
 
 7. Runs made for the reviews

@@ -194,7 +194,10 @@ npn.copy_tree(primitives.cell("npn13G2"))
 
 rb_cell  = pcell("rppd", w="0.5u", l="9.35u", b="0")
 re_cell  = pcell("rsil", w="2u", l="4.5u", b="0")
-rc_cell  = pcell("rppd", w="2u", l="3.95u", b="0")
+# Stage 2's R_C is longer: its vbc spreads furthest to reverse with mismatch
+# at fast_hot, while its forward edge at slow_cold has room to spare.
+rc_cells = {length: pcell("rppd", w="2u", l=f"{length}u", b="0") for length in (3.95, 4.2)}
+RC_LENGTH = {1: 3.95, 2: 4.2, 3: 3.95}
 cap_cell = pcell("cmim", w=f"{CAP_W}u", l=f"{CAP_L}u")
 
 # the PCell's TopMetal1 plate lies inside its MIM
@@ -437,6 +440,7 @@ for number, x in enumerate(stages, start=1):
     vias(5, island[0] + 0.42, island[1] + 0.42, x + CAP_W / 2 + 0.5, island[3] - 0.42)
 
     # R_C from vdd to vc, at the strip's foot, both heads widened to pads
+    rc_cell = rc_cells[RC_LENGTH[number]]
     place(rc_cell, x + RC_X, RC_Y0)
     foot, head = heads(rc_cell, x + RC_X, RC_Y0)
     top_pad = (head[0], head[1], head[2], head[1] + 0.8)

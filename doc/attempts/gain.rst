@@ -13,8 +13,9 @@ ngspice at the three corners of the locked limits, and reached 13.73 dB at
 140 GHz at tt. Attempt 4 was made on the drawn and extracted core with the
 drawn paths that the extraction leaves out carried in lna_top, and reaches
 11.13 dB at tt, with a band minimum of 8.99 dB at tt and 5.30 dB at
-slow_cold (``make test``, extracted core, the other blocks schematic). These
-figures stand in signoff/pending.
+slow_cold (``make test``, extracted core, the other blocks schematic). With
+R_C2 lengthened afterwards for the vbc window, ``make test`` reads 11.10 dB,
+8.96 dB and 5.28 dB, and these figures stand in signoff/pending.
 
 2. Analysis
 ===========
@@ -182,6 +183,11 @@ stub ground of the real drawing. The straps' resistance alone is worth about
 the same cells, in a scratch run made before the stubs got their own RF
 shorts.
 
+R_C2 was later lengthened from 3.95 um to 4.2 um to hold vbc2 in its window
+with mismatch (design notes 1.8). With the same cells ``make test`` then
+reads 11.10 dB at 140 GHz at tt and a band minimum of 8.96 dB at tt and
+5.28 dB at slow_cold (extracted core).
+
 7. What would close the rows
 ============================
 
@@ -190,7 +196,7 @@ short, after four attempts. The schematic's earlier forecast of 15.08 dB
 with 2 fF wire loads did not hold, because the drawing needs about 5 fF on
 each base and collector and a few ohm in each strap to reach TopMetal2 ports.
 The row stays unmet and pending with its extracted figure. s21_band at
-slow_cold stays out of reach as analysed in section 2, at 5.30 dB.
+slow_cold stays out of reach as analysed in section 2, at 5.28 dB.
 
 Each of the following changes the specification or the architecture and is
 not taken here: inductors and lines with a Q well above 15 (the loss of the

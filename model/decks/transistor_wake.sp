@@ -1,0 +1,30 @@
+* transistor_wake : supply and reference currents after enable
+
+.include header.spice
+.include cells.spice
+.include root/cells/lna_top.spice
+.include root/benches/harness.spice
+
+.options method=gear reltol=1e-4
+
+vsup   sup    0     {vdd}
+xgrid  sup    vdd   bench_grid
+xiref  iref   vdd   0     bench_iref
+ven    drive  0     pulse(0 {vdd} 100n 50p 50p 2u 4u)
+xen    en     drive 0     bench_enable
+
+rsrc   rfin   0     50
+rdet   rfout  0     100
+cdet   rfout  0     10f
+
+xdut   rfin   rfout vdd   0     iref  en    lna_top
+
+.save i(vsup) i(v.xiref.vmeter) v(iref) v(vdd)
+
+.control
+tran 0.1n 1.1u
+linearize
+wrdata transistor_wake.txt i(vsup) i(v.xiref.vmeter) v(iref) v(vdd)
+.endc
+
+.end

@@ -1,0 +1,111 @@
+# ==============================================================================
+# test_model_disabled.py : compiled model enabled and disabled
+# ==============================================================================
+
+import json
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+
+import fit  # noqa: E402
+
+OSDI   = ROOT / "build" / "model" / "lna.osdi"
+PARAMS = json.loads((ROOT / "tests" / "cases" / "model_params.json").read_text())
+TEMP_C = 27.0
+
+# The model alone, fed from ideal sources: this tests its equations, not the
+# macro's bench.
+DECK = """* model {state}
+.temp {temp}
+vsup   vdd    0     1.2
+ven    en     0     {en}
+iref   0      iref  0.7m
+vport1 rfin   0     dc 0 ac 1 portnum 1 z0 50
+vport2 rfout  0     dc 0 ac 0 portnum 2 z0 100
+cdet   rfout  0     10f
+nlna   rfin   rfout vdd   0     iref  en    lna_test
+.model lna_test lna {card}
+.control
+pre_osdi {osdi}
+op
+let idd_ma = -1e3*i(vsup)
+print idd_ma
+sp lin 1 140e9 140e9
+let s21_db = db(s_2_1)
+print s21_db
+.endc
+.end
+"""
+
+NOISE = """* model noise {state}
+.temp {temp}
+vsup   vdd    0     1.2
+ven    en     0     {en}
+iref   0      iref  0.7m
+vsrc   src    0     dc 0 ac 1
+rsrc   src    rfin  50    noisy=0
+rdet   rfout  0     100   noisy=0
+cdet   rfout  0     10f
+nlna   rfin   rfout vdd   0     iref  en    lna_test
+.model lna_test lna {card}
+.control
+pre_osdi {osdi}
+noise v(rfout) vsrc lin 1 140e9 140e9
+setplot noise1
+let onoise_nv = 1e9*onoise_spectrum
+let nf_db = 10*log10(1 + inoise_spectrum^2/(4*1.380649e-23*290*50))
+print onoise_nv nf_db
+.endc
+.end
+"""
+
+
+def simulate(tmp_path, template, en):
+    if not OSDI.exists():
+        pytest.fail(f"{OSDI} is missing; make model builds it")
+    card = " ".join(f"{name}={value!r}" for name, value in PARAMS.items())
+    state = "enabled" if en else "disabled"
+    deck = tmp_path / f"{state}.sp"
+    deck.write_text(template.format(state=state, temp=TEMP_C, en=1.2 if en else 0.0, card=card, osdi=OSDI))
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True)
+    text = done.stdout + done.stderr
+    assert done.returncode == 0, text
+    values = {}
+    for line in text.splitlines():
+        name, sign, value = line.partition("=")
+        if sign and name.strip() in ("idd_ma", "s21_db", "onoise_nv", "nf_db"):
+            values[name.strip()] = float(value.split()[0])
+    return values
+
+
+def test_enabled_model_follows_its_equations(tmp_path):
+    values = simulate(tmp_path, DECK, True)
+    assert values["s21_db"] == pytest.approx(20*math.log10(abs(fit.s21(PARAMS, 140e9))), abs=0.01)
+    assert values["idd_ma"] == pytest.approx(1e3*PARAMS["idd_on"], rel=1e-3)
+
+    noise = simulate(tmp_path, NOISE, True)
+    assert noise["nf_db"] == pytest.approx(fit.noise_figure_db(PARAMS, 140e9, TEMP_C), abs=0.01)
+
+
+def test_disabled_model_gives_no_gain_and_only_its_own_noise(tmp_path):
+    values = simulate(tmp_path, DECK, False)
+    assert values["s21_db"] < -100
+    assert values["idd_ma"] == pytest.approx(1e3*PARAMS["idd_off"], rel=0.01)
+
+    # With the bias state at zero, the only noise left is the output
+    # network's resistor, seen through the detector.
+    freq = 140e9
+    z_load = fit.load_impedance(freq)
+    divider = abs(z_load/(fit.output_impedance(PARAMS, freq) + z_load))
+    thermal = math.sqrt(4*fit.K_BOLTZ*(TEMP_C + 273.15)/PARAMS["r_out"])*abs(fit.network_impedance(PARAMS, freq))*divider
+    disabled = simulate(tmp_path, NOISE, False)
+    enabled = simulate(tmp_path, NOISE, True)
+    assert disabled["onoise_nv"] == pytest.approx(1e9*thermal, rel=0.01)
+    assert enabled["onoise_nv"] > 3*disabled["onoise_nv"]
