@@ -478,8 +478,7 @@ a corner. A current source in place of the mirror ran fast, but with en low
 the model's iref pin takes only 1 nS, so the source kept pushing 0.69 mA
 and the off-state supply current read 0.69 mA. The record now feeds iref
 from vdd through a resistor that gives the mirror's current into the
-enabled model, and en through 100 ohm from a pulse with 50 ps edges. It
-takes about 30 minutes a corner.
+enabled model, and en through 100 ohm from a pulse with 50 ps edges.
 
 6.3 Parameters in the control block
 -----------------------------------
@@ -500,4 +499,25 @@ value 50 ns after the edge at slow_cold, where the transistors read
 its supply current tails off for about 50 ns after each falling edge. The
 model keeps its one first-order state, so its settling errs on the slow
 side.
+
+6.5 Trapezoidal steps in the duty-cycle record
+----------------------------------------------
+
+The first duty-cycle record limited the step to 16 a carrier cycle, and its
+enabled output read -29.68 dBm at tt, 0.7 dB under the -28.90 dBm that the
+model's own AC gain gives for a -40 dBm source. A transient of the model
+alone read 10.76 dB of gain at 16 steps a cycle and 11.06 dB at 64, against
+11.10 dB in AC. The record now takes 32 steps a cycle, which costs about
+twice the time (about an hour a corner), and it prints the AC figure beside
+the transient one. Its enabled output still reads 0.26 dB to 0.29 dB under
+that figure. The compression records take 64 steps a
+cycle.
+
+6.6 Records made from a model that missed
+-----------------------------------------
+
+records.py first took the fitted card whenever the model bench printed its
+figures. With a slip in lna.va the bench printed a 55 dB error and exited 1,
+and the records would still have been written from that card. A corner now
+fails when the bench exits non-zero, and the record says so.
 

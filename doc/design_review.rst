@@ -13,10 +13,13 @@ networks, emitter ports, segmented stability sweeps, iref headroom, bench
 reference) and simulated single stages and the bias network on the kit's
 models. The fourth reviewed the plan for the drawn core and the model. The
 fifth reviewed the drawn core as built (section 6), with hand calculations,
-the kit's stack and models, and short single-stage runs of its own. Each fault below keeps its failing case, its severity, the fix taken
-(or the reason for none) and the bench, row or run that covers it. A row
-named in the last column is a row of the sign-off configuration; "pending"
-means the part is not built yet and the case stands in signoff/pending.
+the kit's stack and models, and short single-stage runs of its own. The
+model as built was then reviewed apart from its writing, on its sources,
+by reading and by runs on scratch copies (section 7). Each fault below
+keeps its failing case, its severity, the fix taken (or the reason for
+none) and the bench, row or run that covers it. A row named in the last
+column is a row of the sign-off configuration; "pending" means the part is
+not built yet and the case stands in signoff/pending.
 
 2. First review of the plan
 ===========================
@@ -79,7 +82,7 @@ The table below lists the faults of the first review.
      - One circuit fault short
      - The specification asks for two faults in circuits
      - low
-     - Two circuit slips are planted: one in lna_switch (it replaced the lna_core slip, see D3) and a decimal slip in the first interstage stub, which moves the model's S21 from 11.12 dB to -16.31 dB at tt
+     - Two circuit slips are planted: one in lna_switch (it replaced the lna_core slip, see D3) and a decimal slip in the first interstage stub, which moves the model's S21 from 11.10 dB to -16.32 dB at tt
      - faults switch_width_slip (iref_headroom) and stub_length_slip (nf_140)
    * - A9
      - Later-stage noise underestimated
@@ -125,7 +128,7 @@ The table below lists the cases of the second review.
      - Ground inductance of the stage 2 and 3 emitters is in no netlist
      - 5 pH adds about 6 ohm to the input resistance and costs about 0.8 dB
      - medium
-     - Ports e2 and e3, each returned to vss in lna_top through the drawn emitter path (5.6 pH, design notes 5.1). A sweep from 0 to 10 pH was run (section 7).
+     - Ports e2 and e3, each returned to vss in lna_top through the drawn emitter path (5.6 pH, design notes 5.1). A sweep from 0 to 10 pH was run (section 8).
      - every bench through lna_top; tests/test_drawn_paths.py
    * - B4
      - The iref headroom budget leaves out the series PMOS switch
@@ -177,7 +180,7 @@ The table below lists the faults found in the plan as changed by this work.
      - The 5 pH emitter ground is an unverified guess
      - Stage K at 140 GHz falls about 0.01 per pH
      - medium
-     - Sensitivity run from 0 to 10 pH (section 7). The drawn emitter path is 5.6 pH, worked out from the drawing and kept in lna_top.
+     - Sensitivity run from 0 to 10 pH (section 8). The drawn emitter path is 5.6 pH, worked out from the drawing and kept in lna_top.
      - layout/lna_core.py (make gds), tests/test_drawn_paths.py
    * - C4
      - The segmented sweeps still added damping
@@ -280,7 +283,7 @@ drawn paths carried in lna_top.
      - About 51 pH shared by C_C1 to C_C3 took mu of a two-stage slice from above 1 to 0.90 at 25 pH and 0.62 at 50 pH, both at 134 GHz
      - high
      - With E1 the stubs' RF current no longer flows in the core's plane, which now carries only the feeds and vb and vdd bypass; a second vss pad joins the plane at the right end. The match cells, the e ports and the benches share one ground, the top-metal ground around the core, ideal in the benches.
-     - sp_on and sp_off with 25 pH and 50 pH between the core's vss port and ground (section 7)
+     - sp_on and sp_off with 25 pH and 50 pH between the core's vss port and ground (section 8)
    * - E3
      - Resistance of the emitter stack and of the replica's return left out of the extraction
      - Stage current falls 1 % per ohm of unbalanced emitter resistance
@@ -294,7 +297,73 @@ drawn paths carried in lna_top.
      - R_C is 2 um by 3.95 um (548 ohm); with the 18 ohm feed rsil the feed drops 0.39 V, 40 mV more than first planned, because make mismatch read vbc2 down to -0.188 V at fast_hot with 507 ohm. vbc2 still reached -0.157 V, so R_C2 alone is 4.2 um (design notes 1.8). The window is kept.
      - bias at every corner; make mismatch (vbc at tt, slow_cold and fast_hot, doc/mismatch.csv)
 
-7. Runs made for the reviews
+7. Review of the model
+======================
+
+The table below lists the faults found when the model, its fit, its bench,
+its records and their tests were read and run on scratch copies, with the
+fix taken and the test or run that now covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 28 7 22 16
+
+   * - No.
+     - Fault
+     - Failing case
+     - Sev.
+     - Fix
+     - Covered by
+   * - F1
+     - The records used a model whose bench had missed
+     - With the pole slip applied, signoff sim printed a 55 dB error and exited 1, and the records still took the fitted card
+     - medium
+     - model/records.py fails a corner when the model bench exits non-zero, and writes the failure into the record
+     - make compression, make duty-cycle
+   * - F2
+     - The duty-cycle record read the output 0.7 dB low
+     - 16 trapezoidal steps a carrier cycle gave -29.68 dBm enabled against -28.90 dBm from the model's AC gain at tt
+     - medium
+     - 32 steps a cycle, which leaves 0.26 dB to 0.29 dB, and the record prints the AC figure beside the transient one
+     - make duty-cycle (output_on_dbm and output_ac_dbm)
+   * - F3
+     - The model leaves out the disabled macro's feedthrough and port impedances
+     - With en low the transistors give S21 of -30.9 dB, S11 of -4.5 dB and S22 of -9.6 dB at 140 GHz at tt; the model gives -197 dB, -17.7 dB and -21.4 dB
+     - medium
+     - Kept: the model gives no gain when disabled, as planned. The datasheet states what it leaves out and what the macro would pass in the duty-cycle record.
+     - datasheet, sections 8.3 and 9.2
+   * - F4
+     - Only the magnitude of S21 was compared
+     - A model with its output inverted kept s21_error_db at 0.001 dB
+     - medium
+     - The model bench also prints the largest phase error of S21 and the largest S11 and S22 errors from 130 to 150 GHz, and the model test compares complex S21
+     - model bench; tests/test_model_disabled.py
+   * - F5
+     - Tests passed with the code broken
+     - An inverted output, a negated port term, a doubled r_iref, a doubled limiter input, idd_on with the reference current added, a power scale slip in the sweep, and the output resistor's noise at 290 K all passed
+     - medium
+     - Complex S21, the iref current enabled and disabled, noise at 85 C, the sweep on known sines, and the bench's fit on synthetic transistor runs are now tested
+     - tests/test_model_disabled.py, tests/test_model_records.py, tests/test_model_bench.py
+   * - F6
+     - A misspelt model parameter was ignored
+     - A card with r_ref ran on the default r_iref and the bench passed
+     - low
+     - "unrecognized parameter" in an ngspice log fails the bench
+     - model bench
+   * - F7
+     - Gain expansion gave a meaningless limit
+     - Gain ratios of 1.01 to 1.05 returned v_sat of 2272 V
+     - low
+     - The compression fit fails when its result sits on a bound
+     - tests/test_model_fit.py
+   * - F8
+     - The stub fault's note was out of date
+     - It gave 11.13 dB and 11.12 dB before the slip, from before R_C2 changed
+     - low
+     - The note gives the figures of the current core
+     - tests/faults/stub_length_slip.patch
+
+8. Runs made for the reviews
 ============================
 
 The stage-gain table (doc/stage_gain.csv, from ``make stage-gain``, schematic)

@@ -37,7 +37,7 @@ G_IREF_OFF = 1e-9
 NGSPICE_ERROR = re.compile(
     r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|no such vector|"
     r"unable to open|is not a valid|undefined parameter|could not find|can't find|"
-    r"too (few|many) parameters|unknown (model|device|subckt)", re.I)
+    r"too (few|many) parameters|unknown (model|device|subckt)|unrecognized parameter", re.I)
 
 
 class BenchError(RuntimeError):
@@ -204,11 +204,13 @@ def main():
 
     # Model runs
     compile_model(folder)
-    run_deck(folder, "model_sp")
-    noise = fit.read_values(folder / run_log(folder, "model_noise"), ["nf_140_db", "onoise_on_nv", "onoise_off_nv"])
-    wake = fit.read_values(folder / run_log(folder, "model_wake"), ["settle_error_pct", "pdc_mw"])
+    for name in ("model_sp", "model_noise", "model_wake"):
+        run_deck(folder, name)
+    noise = fit.read_values(folder / "model_noise.log", ["nf_140_db", "onoise_on_nv", "onoise_off_nv"])
+    wake = fit.read_values(folder / "model_wake.log", ["settle_error_pct", "pdc_mw"])
 
-    model_freq, _, model_s21, _ = fit.read_sparameters(folder / "model_sp.txt")
+    model_freq, model_s11, model_s21, model_s22 = fit.read_sparameters(folder / "model_sp.txt")
+    _, s11, _, s22 = fit.read_sparameters(folder / "transistor_sp.txt")
     off_freq, _, off_s21, _ = fit.read_sparameters(folder / "model_sp_off.txt")
     if not (np.array_equal(model_freq, freq) and np.array_equal(off_freq, freq)):
         raise BenchError("the model's sweeps differ from the transistors'")
@@ -220,6 +222,9 @@ def main():
         "s21_140_db":            at_frequency(freq, model_db, F_CENTRE),
         "s21_off_db":            at_frequency(freq, 20*np.log10(abs(off_s21)), F_CENTRE),
         "band_error_db":         float(np.max(abs(model_db - transistor_db)[band])),
+        "s21_phase_error_deg":   float(np.max(abs(np.angle(model_s21/s21, deg=True))[band])),
+        "s11_error":             float(np.max(abs(model_s11 - s11)[band])),
+        "s22_error":             float(np.max(abs(model_s22 - s22)[band])),
         "transistor_s21_140_db": transistors["s21_140_db"],
         "nf_140_db":             noise["nf_140_db"],
         "transistor_nf_140_db":  transistors["nf_140_db"],
@@ -234,11 +239,6 @@ def main():
         if not math.isfinite(value):
             raise BenchError(f"{name} is not finite")
         print(f"{name} = {value:.6g}")
-
-
-def run_log(folder, name):
-    run_deck(folder, name)
-    return f"{name}.log"
 
 
 if __name__ == "__main__":

@@ -342,9 +342,14 @@ def fit_compression(amplitudes, gain_ratio):
         return 20*np.log10(limiter_ratio(amplitudes/math.exp(x[0]))) - 20*np.log10(gain_ratio)
 
     start = math.log(float(np.max(amplitudes)))
-    result = least_squares(residual, [start], bounds=([start - 12], [start + 12]))
+    low, high = start - 12, start + 12
+    result = least_squares(residual, [start], bounds=([low], [high]))
     if not result.success:
         raise FitError(f"compression fit: {result.message}")
+
+    # A limit on a bound means the levels show no compression (or expansion)
+    if min(result.x[0] - low, high - result.x[0]) < 1e-3:
+        raise FitError("the levels show no compression to fit")
     return math.exp(result.x[0])
 
 

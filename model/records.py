@@ -61,11 +61,16 @@ def fitted(record, corner):
     out.parent.mkdir(parents=True, exist_ok=True)
     log = out.parent / f"{corner}.log"
     with open(log, "w") as stream:
-        subprocess.run(["signoff", "sim", CONFIG, "model", "--corner", corner, "--samples", "0", "--out", str(out)],
-                       cwd=ROOT, stdout=stream, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        done = subprocess.run(["signoff", "sim", CONFIG, "model", "--corner", corner, "--samples", "0", "--out", str(out)],
+                              cwd=ROOT, stdout=stream, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
     text = log.read_text(errors="replace")
     if not re.search(rf"(?m)^model {corner}: .*s21_error_db=", text):
         raise RecordError(f"the model bench gave no figures at {corner} (see {log})")
+
+    # signoff sim exits 1 for a missed row as for a failed run, and either
+    # leaves a model that does not stand for the transistors
+    if done.returncode != 0:
+        raise RecordError(f"the model bench missed or failed at {corner} (see {log})")
     folder = out / "spec" / "model" / corner
     for name in ("model.spice", "lna.osdi", "transistors.json", "header.spice", "cells.spice"):
         if not (folder / name).exists():
@@ -190,6 +195,10 @@ def duty_cycle(corner, periods):
     off = windows(time, energy, starts + HIGH + SETTLE, PERIOD - HIGH - SETTLE)
     supply_off = windows(time, charge, starts + HIGH + SETTLE, PERIOD - HIGH - SETTLE)
 
+    # What the model's own S21 at 140 GHz gives for the enabled output
+    freq, _, s21, _ = fit.read_sparameters(source / "model_sp.txt")
+    expected = LEVEL_DBM + float(20*np.log10(abs(bench.at_frequency(freq, s21, F_CENTRE))))
+
     def dbm(watts):
         return 10*math.log10(watts/1e-3) if watts > 0 else -math.inf
 
@@ -199,6 +208,7 @@ def duty_cycle(corner, periods):
         "output_mean_dbm":      dbm(power),
         "output_on_dbm":        dbm(float(np.mean(on))),
         "output_off_dbm":       dbm(float(np.mean(off))),
+        "output_ac_dbm":        expected,
         "periods":              periods,
         "source_dbm":           LEVEL_DBM,
     }]
@@ -235,20 +245,18 @@ def main():
 
     with ThreadPoolExecutor(max_workers=len(CORNERS)) as pool:
         futures = {corner: pool.submit(job, corner) for corner in CORNERS}
-    failed = []
-    results = {}
+    results, failed = {}, {}
     for corner, future in futures.items():
         try:
             results[corner] = future.result()
         except (RecordError, bench.BenchError, fit.FitError) as error:
-            results[corner] = None
-            failed.append(f"{corner}: {error}")
+            failed[corner] = f"failed: {error}"
 
     if record == "compression":
         summary, levels = [], []
         for corner in CORNERS:
-            if results[corner] is None:
-                summary.append([corner, "", "", "", "", next(f for f in failed if f.startswith(corner))])
+            if corner in failed:
+                summary.append([corner, "", "", "", "", failed[corner]])
                 continue
             rows, points = results[corner]
             summary += [[corner, kind, *map(number, map(float, values)), "measured"] for kind, *values in rows]
@@ -259,17 +267,17 @@ def main():
                     ["corner", "source", "source_dbm", "output_dbm"], levels)
     else:
         names = ["supply_mean_ma", "supply_off_ma", "output_mean_dbm", "output_on_dbm", "output_off_dbm",
-                 "periods", "source_dbm"]
+                 "output_ac_dbm", "periods", "source_dbm"]
         rows = []
         for corner in CORNERS:
-            if results[corner] is None:
-                rows.append([corner, *[""]*len(names), next(f for f in failed if f.startswith(corner))])
+            if corner in failed:
+                rows.append([corner, *[""]*len(names), failed[corner]])
             else:
                 rows.append([corner, *(number(results[corner][0][name]) for name in names), "measured"])
         write_table(TABLES / "duty_cycle.csv", record, ["corner", *names, "status"], rows)
 
-    for line in failed:
-        print(f"failed: {line}", file=sys.stderr)
+    for corner, status in failed.items():
+        print(f"{corner}: {status}", file=sys.stderr)
     return 1 if failed else 0
 
 

@@ -33,12 +33,14 @@ rmeter energy 0     1e18
 
 .save i(vsup) v(energy) v(en)
 
-* Output every 1 ns, with at least 16 steps a carrier cycle underneath
+* Output every 1 ns, with at least 32 steps a carrier cycle underneath.
+* Trapezoidal steps read the enabled output about 0.1 dB low at 32 steps a
+* cycle and 0.7 dB low at 16, against the model's own AC gain.
 .csparam stop = {periods*1u + 100n}
 
 .control
 pre_osdi lna.osdi
-let most = 1/140e9/16
+let most = 1/140e9/32
 tran 1n $&stop 0 $&most
 wrdata record_duty_cycle.txt i(vsup) v(energy) v(en)
 .endc
