@@ -28,8 +28,8 @@ $(GDS): layout/lna_core.py
 # ------------------------------------------------------------------------------
 # Model
 # ------------------------------------------------------------------------------
-# The model bench compiles its own copy in each run folder. This one serves
-# the tests and the records.
+# The model bench compiles its own copy in each run folder, and the records
+# take that one. This copy serves the tests and the model fault's rebuild.
 model: $(OSDI)
 
 $(OSDI): model/lna.va

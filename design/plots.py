@@ -4,7 +4,6 @@
 # ==============================================================================
 
 import csv
-import shutil
 import subprocess
 import sys
 import tempfile
@@ -16,6 +15,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 import fit         # noqa: E402
+import records     # noqa: E402
 import tune_match  # noqa: E402
 
 import matplotlib  # noqa: E402
@@ -27,8 +27,6 @@ from matplotlib.lines import Line2D  # noqa: E402
 ROOT       = tune_match.ROOT
 OUTPUT     = ROOT / "doc/img"
 RECORDS    = ROOT / "doc/records"
-MODEL_RUNS = ROOT / "build/plots/model"
-CONFIG     = "signoff/lna.toml"
 COLOURS    = {"tt": "tab:blue", "slow_cold": "tab:orange", "fast_hot": "tab:red"}
 METADATA   = {"Software": "design/plots.py (make plots)"}
 
@@ -42,7 +40,6 @@ WAKE_SHOWN  = (90, 250)
 
 # Model runs
 MODEL_BAND  = (100e9, 200e9)
-TIMEOUT_S   = 3600
 
 COMPRESSION_COLUMNS = ["corner", "source", "gain_db", "input_p1db_dbm", "output_p1db_dbm", "status"]
 LEVEL_COLUMNS       = ["corner", "source", "source_dbm", "output_dbm"]
@@ -147,33 +144,19 @@ def extracted_core():
 # Model against transistors
 # ------------------------------------------------------------------------------
 
-def model_run(corner):
-    """S21 of the transistors and of the model in the band, from a fresh model bench run."""
-    out = MODEL_RUNS / corner
-    log = MODEL_RUNS / f"{corner}.log"
-
-    # The log is kept beside the run folder because signoff refuses a folder
-    # that holds files it did not write.
-    shutil.rmtree(out, ignore_errors=True)
-    with open(log, "w") as stream:
-        try:
-            subprocess.run(["signoff", "sim", CONFIG, "model", "--corner", corner, "--samples", "0", "--out", str(out)],
-                           cwd=ROOT, stdout=stream, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
-                           timeout=TIMEOUT_S)
-        except subprocess.TimeoutExpired:
-            raise SystemExit(f"the model bench at {corner} ran past {TIMEOUT_S} s (see {log})") from None
-    return model_curves(corner)
-
-
 def model_curves(corner):
-    folder = MODEL_RUNS / corner / "spec" / "model" / corner
-    log = MODEL_RUNS / f"{corner}.log"
+    """S21 of the transistors and of the model in the band, from a fresh
+    model bench run. A bench that misses its row stops the plots too."""
+    try:
+        folder = records.fitted("plots", corner)
+    except records.RecordError as error:
+        raise SystemExit(str(error)) from None
     curves = {}
     for source, name in (("transistors", "transistor_sp.txt"), ("model", "model_sp.txt")):
         try:
             freq, _, s21, _ = fit.read_sparameters(folder / name)
         except fit.FitError as error:
-            raise SystemExit(f"the model bench at {corner} left no usable S-parameters: {error} (see {log})") from None
+            raise SystemExit(f"the model bench at {corner} left no usable S-parameters: {error}") from None
         band = (freq >= MODEL_BAND[0]) & (freq <= MODEL_BAND[1])
         if np.count_nonzero(band) < 2:
             raise SystemExit(f"{folder / name}: no sweep between 100 and 200 GHz")
@@ -184,9 +167,8 @@ def model_curves(corner):
 
 
 def model_runs():
-    MODEL_RUNS.mkdir(parents=True, exist_ok=True)
     with ThreadPoolExecutor(max_workers=3) as pool:
-        runs = {corner: pool.submit(model_run, corner) for corner in COLOURS}
+        runs = {corner: pool.submit(model_curves, corner) for corner in COLOURS}
     return {corner: future.result() for corner, future in runs.items()}
 
 

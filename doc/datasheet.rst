@@ -67,7 +67,8 @@ The macro has the pins below. Voltages are with respect to vss.
      - 1.2 V CMOS, high enables, low powers down
 
 The iref pin sits at vb, the replica's collector, plus the drop of the
-series switch, 0.89 V at tt and 0.93 V at slow_cold. With mismatch it can stand
+series switch, 0.89 V at tt and 0.93 V at slow_cold (wake transient of
+the model bench in the run named in section 5, extracted core). With mismatch it can stand
 0.142 V below the vdd node at slow_cold (section 7), so the reference source
 must deliver its current with 0.14 V of headroom at 1.08 V. The source must
 be powered from the macro's vdd and must never drive the pin above it. When
@@ -77,7 +78,8 @@ without harm.
 The core's ports lie on its top edge as TopMetal2 pads, 2 um wide with 2 um
 between them, in the order below from left to right. The gaps are those that
 ``make gds`` prints from the drawn layout. The core is 96 um by 206 um
-(19800 um2).
+(19800 um2, ``signoff run signoff/lna_core.toml`` in the run named in
+section 5).
 
 .. list-table::
    :header-rows: 1
@@ -271,11 +273,14 @@ and from the built GDS.
 .. image:: img/noise.png
 
 The supply current after the enable edge settles within 2 % by about 25 ns
-at every corner.
+at every corner (wake transient of the model bench in the run named in
+section 5, extracted core).
 
 .. image:: img/wake.png
 
-The model follows the transistors' S21 within 0.015 dB from 100 to 200 GHz.
+In the run named in section 5 the model follows the extracted core's S21
+within 0.015 dB from 130 to 150 GHz, and the picture shows the same from
+100 to 200 GHz.
 
 .. image:: img/model_s21.png
 
@@ -341,9 +346,11 @@ same run of ``make test``.
      - +0.107 V
 
 The crossings run (``make crossings``, extracted core, doc/crossings.csv)
-runs every bench at the six crossings below. Every bounded figure holds
-there except the noise figure with slow HBTs at 85 C and 1.08 V, which is
-listed in section 10.
+runs every bench at the six crossings below. The S21 band row misses 12 dB
+at five of them, as it does at slow_cold and tt, and the noise figure
+exceeds 10 dB with slow HBTs at 85 C and 1.08 V. Both are listed in
+section 10. Every other bounded figure (S11, mu, wake, disabled current,
+iref headroom, base-collector window, kick) holds at every crossing.
 
 .. list-table::
    :header-rows: 1
@@ -352,42 +359,49 @@ listed in section 10.
      - Kit corners
      - vdd, temperature
      - S21 at 140 GHz
+     - S21, 130 to 150 GHz
      - Noise figure
      - DC power
    * - slow_cold_high
      - ss, all wcs
      - 1.32 V, -20 C
      - 8.17 dB
+     - 6.24 dB
      - 7.43 dB
      - 3.06 mW
    * - fast_hot_low
      - ff, all bcs
      - 1.08 V, 85 C
      - 13.76 dB
+     - 11.41 dB
      - 6.76 dB
      - 3.46 mW
    * - hbt_wcs_hot_low
      - tt, HBT wcs
      - 1.08 V, 85 C
      - 2.87 dB
+     - 1.35 dB
      - 10.22 dB
      - 3.38 mW
    * - hbt_wcs_hot_high
      - tt, HBT wcs
      - 1.32 V, 85 C
      - 4.71 dB
+     - 3.16 dB
      - 9.82 dB
      - 4.34 mW
    * - passives_slow
      - ff, passives wcs, HBT bcs
      - 1.32 V, 85 C
      - 14.69 dB
+     - 12.15 dB
      - 6.53 dB
      - 4.41 mW
    * - passives_fast
      - ss, passives bcs, HBT wcs
      - 1.08 V, -20 C
      - 7.21 dB
+     - 5.55 dB
      - 7.77 dB
      - 2.35 mW
 
@@ -527,7 +541,7 @@ and any dependence on vdd or temperature away from the fitted corner. With
 en low it keeps its enabled port impedances and passes nothing, where the
 transistors give S11 of -4.5 dB, S22 of -9.6 dB and S21 of -30.9 dB at
 140 GHz at tt (a scratch run of the model bench's S-parameter deck with en
-low). Its supply
+low, extracted core). Its supply
 current rises and falls with one lag (9.2 ns at tt, 12.4 ns at slow_cold),
 slower than the transistors' (design notes 6.4). In the same run its settled
 power matches the transistors' to 0.001 mW, and its supply current is 0.35 %
@@ -543,7 +557,7 @@ from its final value 50 ns after the edge at tt and 1.49 % at slow_cold.
 the model bench and sweeps the available source power at 140 GHz from
 -56 dBm to -6 dBm in 2 dB steps, 60 cycles a level, read over the last 10
 (doc/records/compression.csv and compression_levels.csv). A transistor sweep
-from -36 dBm to -12 dBm runs beside it at tt.
+from -36 dBm to -12 dBm on the extracted core runs beside it at tt.
 
 .. list-table::
    :header-rows: 1
@@ -556,13 +570,13 @@ from -36 dBm to -12 dBm runs beside it at tt.
    * - tt
      - model
      - 11.08 dB
-     - -21.3 dBm
-     - -11.2 dBm
+     - -21.2 dBm
+     - -11.1 dBm
    * - tt
      - transistors
      - 11.05 dB
-     - -21.3 dBm
-     - -11.2 dBm
+     - -21.2 dBm
+     - -11.1 dBm
    * - slow_cold
      - model
      - 7.17 dB
@@ -634,7 +648,9 @@ lag; the transistors' own disabled current is in section 5.
 ================
 
 The rows and rules below are not met. Each stands in signoff/pending with
-its best figure, and its analysis and attempts are recorded.
+its best figure, and its analysis and attempts are recorded. The figures
+are transistor figures on the extracted core, from the run named in
+section 5, from ``make mismatch`` and from ``make crossings``.
 
 .. list-table::
    :header-rows: 1
@@ -655,6 +671,10 @@ its best figure, and its analysis and attempts are recorded.
      - at least 0.15 V
      - 0.142 V at slow_cold
      - Set by the replica's vbe at -20 C against 1.08 V; three attempts on the series switch (doc/attempts/iref_headroom.rst).
+   * - S21, least from 130 to 150 GHz, at the crossings
+     - at least 12 dB
+     - 1.35 dB with slow HBTs at 85 C and 1.08 V; missed at five of six crossings
+     - The stages' own gain, as for s21_band (doc/attempts/gain.rst, section 7).
    * - Noise figure with slow HBTs at 85 C and 1.08 V (crossing)
      - at most 10 dB
      - 10.22 dB
@@ -680,7 +700,7 @@ its checks must catch, as listed below.
      - series switch 50 um instead of 500 um
      - iref_headroom at slow_cold
    * - stub_length_slip
-     - first interstage stub 6.74 pH instead of 67.4 pH; the model's S21 at tt moves from 11.10 dB to -16.32 dB
+     - first interstage stub 6.74 pH instead of 67.4 pH; in a scratch run of the model bench on a patched copy (extracted core) the model's S21 at tt moves from 11.10 dB to -16.32 dB
      - nf_140
    * - model_pole_hertz
      - every section's pole entered in hertz where radians are meant

@@ -519,5 +519,24 @@ cycle.
 records.py first took the fitted card whenever the model bench printed its
 figures. With a slip in lna.va the bench printed a 55 dB error and exited 1,
 and the records would still have been written from that card. A corner now
-fails when the bench exits non-zero, and the record says so.
+fails when the bench exits non-zero, and the record says so. ``make plots``
+ran the model bench with its own call and the same blind spot, so it now
+takes its runs from records.py as well.
+
+6.7 Compression point read between levels in dBm
+------------------------------------------------
+
+The first reading of the 1 dB point took a straight line between the two
+levels around it on the dBm scale. On a tanh limiter with a known answer it
+read 0.09 dB low at 2 dB steps, because the gain drop grows about in
+proportion to the input power. The reading now interpolates on power in
+watts and lands within 0.02 dB, and ``make compression`` was run again
+(the input 1 dB point at tt moved from -21.32 dBm to -21.21 dBm).
+
+6.8 Run folder refused by signoff
+---------------------------------
+
+records.py first wrote its log of the model bench into the folder that it
+gave signoff sim as --out, and signoff refused a folder holding files that
+it did not write. The log now sits beside that folder.
 

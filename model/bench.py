@@ -55,10 +55,10 @@ def setting(name):
     return value
 
 
-def prepare(folder, header, netlist):
+def prepare(folder, header, netlist, more=None):
     """The decks include header.spice, cells.spice and root/ from their own
-    folder, so the run folder gets those names."""
-    links = {"header.spice": Path(header), "cells.spice": Path(netlist), "root": ROOT}
+    folder, so the run folder gets those names, and those of more."""
+    links = {"header.spice": Path(header), "cells.spice": Path(netlist), "root": ROOT} | dict(more or {})
     for name, target in links.items():
         place = folder / name
         if place.resolve() == target.resolve():
@@ -68,13 +68,18 @@ def prepare(folder, header, netlist):
         place.symlink_to(target)
 
 
-def run_deck(folder, name):
+def run_deck(folder, name, spice_init=None):
+    """One deck of model/decks in the run folder. Under signoff the
+    environment names its start-up file; elsewhere spice_init does."""
     deck = folder / f"{name}.sp"
     shutil.copyfile(DECKS / f"{name}.sp", deck)
     log = folder / f"{name}.log"
+    environment = dict(os.environ, OPENBLAS_NUM_THREADS="1")
+    if spice_init is not None:
+        environment["SPICE_USERINIT_DIR"] = str(spice_init)
     with open(log, "w") as stream:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream,
-                              stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+                              stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, env=environment)
     text = log.read_text(errors="replace")
     errors = [line.strip() for line in text.splitlines() if NGSPICE_ERROR.search(line)]
     if done.returncode != 0 or errors:

@@ -7,7 +7,6 @@ import argparse
 import csv
 import json
 import math
-import os
 import re
 import shutil
 import subprocess
@@ -82,24 +81,14 @@ def record_folder(name, corner, source):
     folder = RUNS / name / "run" / corner
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
-    for item in ("header.spice", "cells.spice", "model.spice", "lna.osdi"):
-        (folder / item).symlink_to(source / item)
-    (folder / "root").symlink_to(ROOT)
+    bench.prepare(folder, source / "header.spice", source / "cells.spice",
+                  {name: source / name for name in ("model.spice", "lna.osdi")})
     return folder
 
 
-def run(folder, deck, spice_init):
-    """One deck in its folder, with the start-up file that signoff wrote."""
-    shutil.copyfile(bench.DECKS / f"{deck}.sp", folder / f"{deck}.sp")
-    log = folder / f"{deck}.log"
-    with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", f"{deck}.sp"], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
-                              stdin=subprocess.DEVNULL,
-                              env=dict(os.environ, OPENBLAS_NUM_THREADS="1", SPICE_USERINIT_DIR=str(spice_init)))
-    text = log.read_text(errors="replace")
-    errors = [line.strip() for line in text.splitlines() if bench.NGSPICE_ERROR.search(line)]
-    if done.returncode != 0 or errors:
-        raise RecordError(f"ngspice {deck} at {folder.name}: {errors[0] if errors else f'exit code {done.returncode}'}")
+def run(folder, deck, source):
+    """One deck with the start-up file that signoff wrote for the fit."""
+    bench.run_deck(folder, deck, spice_init=source.parents[2] / "spice")
 
 
 # ------------------------------------------------------------------------------
@@ -130,24 +119,27 @@ def one_db_point(points):
     if beyond.size == 0:
         raise RecordError(f"the gain falls only {drop.max():.2f} dB up to {p_in[-1]:.1f} dBm")
     k = beyond[0]
+
+    # The drop grows about in proportion to the input power, so the reading
+    # between two levels is taken on power in watts, not in dBm.
+    low, high = 10**(p_in[k - 1]/10), 10**(p_in[k]/10)
     share = (1 - drop[k - 1])/(drop[k] - drop[k - 1])
-    p_in_1db = p_in[k - 1] + share*(p_in[k] - p_in[k - 1])
+    p_in_1db = 10*math.log10(low + share*(high - low))
     return gain[0], p_in_1db, p_in_1db + gain[0] - 1
 
 
 def compression(corner):
     source = fitted("compression", corner)
     folder = record_folder("compression", corner, source)
-    spice_init = source.parents[2] / "spice"
     rows, levels = [], []
 
-    run(folder, "record_compression", spice_init)
+    run(folder, "record_compression", source)
     points = sweep(folder, "record_compression")
     rows.append(("model", *one_db_point(points)))
     levels += [("model", *point) for point in points]
 
     if corner == "tt":
-        run(folder, "record_transistor_compression", spice_init)
+        run(folder, "record_transistor_compression", source)
         points = sweep(folder, "record_transistor_compression")
         rows.append(("transistors", *one_db_point(points)))
         levels += [("transistors", *point) for point in points]
@@ -173,7 +165,6 @@ def windows(time, value, starts, length):
 def duty_cycle(corner, periods):
     source = fitted("duty_cycle", corner)
     folder = record_folder("duty_cycle", corner, source)
-    spice_init = source.parents[2] / "spice"
 
     transistors = json.loads((source / "transistors.json").read_text())
     reference_r = (transistors["vdd_v"] - transistors["iref_v"])/(transistors["reference_ma"]*1e-3)
@@ -181,7 +172,7 @@ def duty_cycle(corner, periods):
     (folder / "record.spice").write_text(
         f".param reference_r = {reference_r:.6g}\n.param level = {level:.6g}\n.param periods = {periods}\n")
 
-    run(folder, "record_duty_cycle", spice_init)
+    run(folder, "record_duty_cycle", source)
     table = fit.read_table(folder / "record_duty_cycle.txt", 6)
     time, supply, energy = table[:, 0], -table[:, 1], table[:, 3]
     charge = np.concatenate([[0], np.cumsum(0.5*(supply[1:] + supply[:-1])*np.diff(time))])

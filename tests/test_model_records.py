@@ -41,9 +41,8 @@ def test_one_db_point_of_a_known_limiter(gain_db, knee_dbm):
     gain, p_in_1db, p_out_1db = records.one_db_point(points)
     expected = exact_one_db(gain_db, knee_dbm)
     assert gain == pytest.approx(gain_db, abs=0.01)
-    # Straight-line reading between 2 dB steps is within a tenth of a dB
-    assert p_in_1db == pytest.approx(expected, abs=0.15)
-    assert p_out_1db == pytest.approx(expected + gain_db - 1, abs=0.15)
+    assert p_in_1db == pytest.approx(expected, abs=0.05)
+    assert p_out_1db == pytest.approx(expected + gain_db - 1, abs=0.05)
 
 
 def test_no_compression_fails():

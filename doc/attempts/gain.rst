@@ -188,7 +188,45 @@ with mismatch (design notes 1.8). With the same cells ``make test`` then
 reads 11.10 dB at 140 GHz at tt and a band minimum of 8.96 dB at tt and
 5.28 dB at slow_cold (extracted core).
 
-7. What would close the rows
+7. The crossings
+================
+
+``make crossings`` (extracted core, doc/crossings.csv) runs sp_on at six
+crossings of supply, temperature and kit corners outside the locked
+corners. The band minimum misses 12 dB at five of them, for the reason of
+section 2: the stages' own gain falls with slow HBTs, with cold, and most
+with slow HBTs at 85 C, while the networks cost the same.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - S21, 130 to 150 GHz
+     - S21 at 140 GHz
+   * - slow_cold_high (ss, all wcs, 1.32 V, -20 C)
+     - 6.24 dB
+     - 8.17 dB
+   * - fast_hot_low (ff, all bcs, 1.08 V, 85 C)
+     - 11.41 dB
+     - 13.76 dB
+   * - hbt_wcs_hot_low (HBT wcs, 1.08 V, 85 C)
+     - 1.35 dB
+     - 2.87 dB
+   * - hbt_wcs_hot_high (HBT wcs, 1.32 V, 85 C)
+     - 3.16 dB
+     - 4.71 dB
+   * - passives_slow (ff, passives wcs, HBT bcs, 1.32 V, 85 C)
+     - 12.15 dB
+     - 14.69 dB
+   * - passives_fast (ss, passives bcs, HBT wcs, 1.08 V, -20 C)
+     - 5.55 dB
+     - 7.21 dB
+
+Each of attempts 1 to 4 fitted the networks at the locked corners, and none
+of them could lift the stages' own gain, so these cases stand with the
+band row, listed in signoff/pending.
+
+8. What would close the rows
 ============================
 
 The drawn and extracted core settles gain_typ at 11.1 dB at tt, 3.9 dB

@@ -58,6 +58,8 @@ headroom, base-collector window, kick decay) are met at every corner, and
 the mismatch and crossing runs, the model's records and the rows not met are
 in the datasheet.
 
+S21 and S11 of the extracted core at the three corners, from `make plots`:
+
 ![S-parameters](doc/img/sparameters.png)
 
 ## 3. Commands
