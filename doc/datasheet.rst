@@ -674,7 +674,7 @@ section 5, from ``make mismatch`` and from ``make crossings``.
    * - S21, least from 130 to 150 GHz, at the crossings
      - at least 12 dB
      - 1.35 dB with slow HBTs at 85 C and 1.08 V; missed at five of six crossings
-     - The stages' own gain, as for s21_band (doc/attempts/gain.rst, section 7).
+     - The stages' own gain, as for s21_band (doc/attempts/gain.rst, section 4).
    * - Noise figure with slow HBTs at 85 C and 1.08 V (crossing)
      - at most 10 dB
      - 10.22 dB
