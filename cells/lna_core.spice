@@ -2,7 +2,7 @@
 * lna_core.spice : three-stage npn13G2 core with replica bias
 * ==============================================================================
 
-.subckt lna_core b1 b2 b3 c1 c2 c3 e1 e2 e3 vc1 vc2 vc3 vb vdd vss
+.subckt lna_core b1 b2 b3 c1 c2 c3 e1 e2 e3 vc1 vc2 vc3 vb vcc vdd vss
 
 * ------------------------------------------------------------------------------
 * Gain stages
@@ -58,9 +58,9 @@ xrb3  vb   b3   vss  rppd  w=0.5u  l=9.35u  b=0
 * of vbe with temperature.  Drawn 2 um wide, so each head takes eight cuts.
 * R_C2 is 4.2 um (about 580 ohm), because vbc2 spreads furthest to reverse
 * with mismatch at fast_hot and has room to spare at slow_cold.
-xrc1  vdd  vc1  vss  rppd  w=2u    l=3.95u  b=0
-xrc2  vdd  vc2  vss  rppd  w=2u    l=4.2u   b=0
-xrc3  vdd  vc3  vss  rppd  w=2u    l=3.95u  b=0
+xrc1  vcc  vc1  vss  rsil  w=1u    l=7u     b=0
+xrc2  vcc  vc2  vss  rsil  w=1u    l=7u     b=0
+xrc3  vcc  vc3  vss  rsil  w=1u    l=7u     b=0
 
 * ------------------------------------------------------------------------------
 * Bypass

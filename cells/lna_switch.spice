@@ -17,8 +17,8 @@ xmni  enb  en   vss  vss  sg13_lv_nmos  w=1u    l=0.13u  ng=1    $ closes xmps i
 * ------------------------------------------------------------------------------
 * Drawn at 0.2 um rather than minimum length to avoid drain-induced leakage.
 * At 0.13 um the same switch leaks 1.3 uA at fast_hot and 85 C.
-xmps  vb   enb  iref vdd  sg13_lv_pmos  w=500u  l=0.2u   ng=50   $ under 8 mV at slow_cold
-+     as=98p    ad=95p    ps=539.6u  pd=519u
+xmps  vb   enb  iref vdd  sg13_lv_pmos  w=1000u l=0.2u   ng=100  $ under 8 mV at slow_cold
++     as=196p   ad=190p   ps=1079u   pd=1038u
 
 * ------------------------------------------------------------------------------
 * Pull-down

@@ -6,6 +6,12 @@
 * Q of 15.  Benches leave it at 140 GHz except in the segmented mu sweeps.
 
 .subckt lna_top rfin rfout vdd vss iref en fq=140e9
+xbody    rfin  rfout vdd   vss   iref  en    vcc   vcc   lna_top_open  fq={fq}
+.ends lna_top
+
+* The macro with the feed regulator's sense input (vs) brought out.  lna_top
+* closes it at the core's vcc port; the loop-gain bench breaks it there.
+.subckt lna_top_open rfin rfout vdd vss iref en vcc vs fq=140e9
 
 * Drawn paths of the core that its extraction leaves out (layout/lna_core.py
 * prints them): inductance from the drawn straps and stacks, and resistance
@@ -20,8 +26,9 @@
 .param lvc3    = 55.3p    $ the same for vc3, nearer the plane's last finger
 
 xswitch  en    iref  vb    vdd   vss   lna_switch
+xfeed    en    vb    vs    vcc   vdd   vss   lna_feed
 xcore    b1    b2    b3    c1    c2    c3    e1    e2    e3
-+        vc1   vc2   vc3   vb    vdd   vss   lna_core
++        vc1   vc2   vc3   vb    vcc   vdd   vss   lna_core
 
 xmin     rfin  pb1   pe1   vss   lna_match_in   fq={fq}
 xm12     pc1   pb2   mvc1  vss   lna_match_12   fq={fq}
@@ -67,4 +74,4 @@ re2      ne2   vss   {2*3.14159265*fq*lepath/15}
 le3      e3    ne3   {lepath}
 re3      ne3   vss   {2*3.14159265*fq*lepath/15}
 
-.ends lna_top
+.ends lna_top_open

@@ -28,7 +28,7 @@ TIMEOUT_S     = 3600
 INCLUDE_DEPTH = 8
 
 BENCHES = {
-    "bias":  ("vbc1_v", "vbc2_v", "vbc3_v", "iref_headroom_v"),
+    "bias":  ("vbc1_v", "vbc2_v", "vbc3_v", "iref_headroom_v", "iref_ua", "iref_error_pct"),
     "kick":  ("kick_decay",),
     "sp_on": ("s21_140_db", "s21_min_db", "s11_max_db", "mu_min"),
     "noise": ("nf_140_db",),
@@ -79,6 +79,7 @@ BOUNDS = {
     "vbc2_v":           Bound(low=-0.15, high=0.3),
     "vbc3_v":           Bound(low=-0.15, high=0.3),
     "iref_headroom_v":  Bound(low=0.15),
+    "iref_error_pct":   Bound(low=-1, high=1),
     "kick_decay":       Bound(high=0.25),
     "mu_min":           Bound(low=1, above=True),
     "settle_error_pct": Bound(high=2),

@@ -21,11 +21,10 @@ CONFIG  = "design/mismatch.toml"
 TABLE   = ROOT / "doc" / "mismatch.csv"
 RUN_DIR = ROOT / "build" / "mismatch"
 COMMAND = "make mismatch (design/mismatch.py)"
-SAMPLES = 20
 TYPICAL = "tt"
 
 COLUMNS = ["figure", "corner", "samples", "mean", "sigma", "sigma_over_mean", "least", "greatest",
-           "unit", "netlist", "status", "note"]
+           "mean_minus_3sigma", "mean_plus_3sigma", "unit", "netlist", "bound", "verdict", "status", "note"]
 
 
 # ------------------------------------------------------------------------------
@@ -38,6 +37,7 @@ class Sampled(NamedTuple):
     figure:  str
     corners: tuple
     unit:    str
+    samples: int = 20
 
 
 def sampled_rows(config):
@@ -45,10 +45,12 @@ def sampled_rows(config):
     for row in crossings.read_toml(config).get("spec", []):
         if "samples" not in row:
             continue
-        if row["samples"] != SAMPLES:
-            raise RunError(f"{config}: row {row['name']} has {row['samples']} samples, expected {SAMPLES}")
+        samples = row["samples"]
+        if not isinstance(samples, int) or isinstance(samples, bool) or samples < 2:
+            raise RunError(f"{config}: row {row['name']} has {samples!r} samples, at least 2 are needed")
         bench, _, figure = row["figure"].partition(".")
-        rows.append(Sampled(row["name"], bench, figure, tuple(row.get("corners", [TYPICAL])), row.get("unit", "")))
+        rows.append(Sampled(row["name"], bench, figure, tuple(row.get("corners", [TYPICAL])), row.get("unit", ""),
+                            samples))
     return rows
 
 
@@ -67,7 +69,8 @@ def statistics(values):
     sigma = float(values.std(ddof=1))
     return {"samples": len(values), "mean": mean, "sigma": sigma,
             "sigma_over_mean": sigma / abs(mean) if mean else math.inf,
-            "least": float(values.min()), "greatest": float(values.max())}
+            "least": float(values.min()), "greatest": float(values.max()),
+            "mean_minus_3sigma": mean - 3*sigma, "mean_plus_3sigma": mean + 3*sigma}
 
 
 # ------------------------------------------------------------------------------
@@ -114,8 +117,8 @@ def sample_figures(out, row, corner, values):
     """
     bench_dir = Path(out) / "spec" / row.bench
     folders = sample_folders(bench_dir, corner)
-    if len(folders) != SAMPLES:
-        raise RunError(f"{len(folders)} samples of {row.bench} at {corner} in {bench_dir}, expected {SAMPLES}")
+    if len(folders) != row.samples:
+        raise RunError(f"{len(folders)} samples of {row.bench} at {corner} in {bench_dir}, expected {row.samples}")
 
     figures, netlists = [], set()
     for number, folder in folders.items():
@@ -138,11 +141,18 @@ def sample_figures(out, row, corner, values):
 # ------------------------------------------------------------------------------
 
 def measured_line(row, corner, figures, netlist):
+    """Statistics of one row at one corner.  Where the figure has a window,
+    the verdict holds mean less and plus three sigma to it."""
     found = statistics(figures)
     line = {"figure": f"{row.bench}.{row.figure}", "corner": corner, "samples": found["samples"],
             "unit": row.unit, "netlist": netlist, "status": "measured"}
-    line |= {key: f"{found[key]:.6g}" for key in ("mean", "sigma", "least", "greatest")}
+    line |= {key: f"{found[key]:.6g}" for key in ("mean", "sigma", "least", "greatest",
+                                                 "mean_minus_3sigma", "mean_plus_3sigma")}
     line["sigma_over_mean"] = f"{found['sigma_over_mean']:.4g}"
+    bound = crossings.BOUNDS.get(row.figure)
+    if bound is not None:
+        held = bound.holds(found["mean_minus_3sigma"]) and bound.holds(found["mean_plus_3sigma"])
+        line |= {"bound": bound.text() + " at mean and three sigma", "verdict": "met" if held else "missed"}
     return line
 
 
@@ -164,30 +174,34 @@ def main(config=CONFIG, table=TABLE, run_dir=RUN_DIR, signoff=crossings.SIGNOFF)
     if not rows:
         raise SystemExit(f"{config} has no row with samples")
 
+    # One signoff sim for each bench, sample count and corner, so a row's
+    # count holds exactly where it is asked for.
     lines = []
-    for bench in dict.fromkeys(row.bench for row in rows):
-        wanted = [row for row in rows if row.bench == bench]
-        out = Path(run_dir) / bench
+    groups = dict.fromkeys((row.bench, row.samples, corner) for row in rows for corner in row.corners)
+    for bench, samples, corner in groups:
+        wanted = [row for row in rows if (row.bench, row.samples) == (bench, samples) and corner in row.corners]
+        out = Path(run_dir) / f"{bench}_{corner}_{samples}"
         try:
-            values = crossings.run_signoff([config, bench, "--samples", str(SAMPLES)], out, signoff)
+            values = crossings.run_signoff([config, bench, "--corner", corner, "--samples", str(samples)], out,
+                                           signoff)
         except RunError as error:
-            lines += [failed_line(row, corner, str(error)) for row in wanted for corner in row.corners]
+            lines += [failed_line(row, corner, str(error)) for row in wanted]
             continue
         for row in wanted:
-            for corner in row.corners:
-                try:
-                    lines.append(measured_line(row, corner, *sample_figures(out, row, corner, values)))
-                except RunError as error:
-                    lines.append(failed_line(row, corner, str(error)))
-                line = lines[-1]
-                print(f"{line['figure']} {corner}: " + (
-                    f"mean {line['mean']} sigma {line['sigma']} {line['unit']} of {line['samples']} samples"
-                    if line["status"] == "measured" else "failed"), flush=True)
+            try:
+                lines.append(measured_line(row, corner, *sample_figures(out, row, corner, values)))
+            except RunError as error:
+                lines.append(failed_line(row, corner, str(error)))
+            line = lines[-1]
+            print(f"{line['figure']} {corner}: " + (
+                f"mean {line['mean']} sigma {line['sigma']} {line['unit']} of {line['samples']} samples"
+                if line["status"] == "measured" else "failed"), flush=True)
 
     header = [f"generated by {COMMAND} from {config}",
-              f"each run is signoff sim {config} BENCH --samples {SAMPLES} -j {crossings.CORES}"
-              f" --out build/mismatch/BENCH",
-              "sigma is the sample standard deviation (n - 1) over the fixed-seed samples"]
+              f"each run is signoff sim {config} BENCH --corner CORNER --samples SAMPLES -j {crossings.CORES}"
+              f" --out build/mismatch/BENCH_CORNER_SAMPLES",
+              "sigma is the sample standard deviation (n - 1) over the fixed-seed samples",
+              "a verdict holds mean less and plus three sigma to the figure's window"]
     crossings.write_table(Path(table), lines, header, COLUMNS)
 
     failed = [line for line in lines if line["status"] == "failed"]

@@ -15,6 +15,8 @@
 * An ideal PTAT source stands in for lna_switch and the reference mirror.
 vsup    vdd    0      {vdd}
 biref   0      vb     i = 0.7m*(temper+273.15)/300.15
+* An ideal follower stands in for lna_feed, which holds vcc at vb.
+evcc    vcc    0      vb     0      1
 
 * ------------------------------------------------------------------------------
 * Collector feeds
@@ -38,7 +40,7 @@ re3     ne3    0      {2*3.14159265*fq*5p/15}
 * Core
 * ------------------------------------------------------------------------------
 xcore   b1     b2     b3     c1     c2     c3     0      e2     e3
-+       vc1    vc2    vc3    vb     vdd    0      lna_core
++       vc1    vc2    vc3    vb     vcc    vdd    0      lna_core
 
 * ------------------------------------------------------------------------------
 * Ports

@@ -11,6 +11,8 @@
 * Chokes stand in for the stubs and L_E at DC, so that they load nothing here.
 vsup   vdd    0     {vdd}
 biref  vdd    vb    i = 0.7m*(temper+273.15)/300.15
+* An ideal follower stands in for lna_feed, which holds vcc at vb.
+evcc   vcc    0     vb    0     1
 lc1    vc1    c1    1u
 lc2    vc2    c2    1u
 lc3    vc3    c3    1u
@@ -48,7 +50,7 @@ cp3    p3     pe1   1
 cp4    p4     pb2   1
 cp5    p5     pc2   1
 
-xcore  b1 b2 b3 c1 c2 c3 e1 e2 e3 vc1 vc2 vc3 vb vdd 0 lna_core
+xcore  b1 b2 b3 c1 c2 c3 e1 e2 e3 vc1 vc2 vc3 vb vcc vdd 0 lna_core
 
 .control
 sp lin 41 100e9 200e9
