@@ -8,6 +8,7 @@ import math
 import os
 import sys
 
+import numpy
 import pya
 
 PDK_ROOT   = os.environ.get("PDK_ROOT", "/opt/pdk")
@@ -41,11 +42,10 @@ ROLES   = ["dummy", "replica", "q1", "q2", "q3", "dummy"]
 Y_Q     = -5.9                    # emitter centre of every HBT
 PAD_Y   = -1.0                    # port centre
 PORT_X  = {"b": -4.0, "e": 0.0, "c": 4.0, "vc": 8.0}
-BAND_Y  = (-3.9, -3.0)            # base and collector routes over to the ports
-PORT_LOW = -3.9                   # bottom of a base or collector port stack
-B_VIAS  = (-1.0, -2.96)           # TopVia2 rows of a base or collector port
-E_VIAS  = (-1.0, -2.96, -4.92)    # TopVia2 rows of an e port
+E_VIAS  = (-1.0, -2.96, -4.92, -6.88)   # TopVia2 rows of an e port
 NECK    = 0.95                    # half width of the TopMetal1 neck to e, one TopVia2 wide
+FOOT    = (2.4, -5.9)             # half width and top of the neck's wide foot, below the landings
+FENCE   = (0.45, -4.7, -0.3)      # half width, bottom and top of the fence under the neck
 
 CAP_W   = 11.2                    # MIM strips of 1.5 pF, long and narrow; at this
 CAP_L   = 89.0                    # width the PCell's plate leaves room for a vc feed
@@ -71,21 +71,34 @@ BASE_BAR = (-1.26, -0.975, -1.02, 0.975)
 COLL_BAR = (1.01, -0.925, 1.25, 0.925)
 BASE_PAD = (-2.41, -0.975, -1.02, 0.975)    # Metal1 widened from the bar inside the ring
 COLL_PAD = (1.01, -0.925, 2.86, 0.925)
-BASE_M2  = (-2.41, -0.975, -1.025, 0.975)   # Metal2, 0.24 um from the emitter
-COLL_M2  = (1.01, -0.925, 2.86, 0.925)
-BASE_M3  = (-2.41, -0.975, -1.60, 0.975)    # Metal3 beside it, kept off the emitter stack
-COLL_M3  = (1.60, -0.925, 2.86, 0.925)
-EMITTER  = (-0.785, -0.925, 0.77, 0.925)
-EMIT_TOP = (-1.36, -2.0, 1.36, 1.7)          # Metal3 to Metal5 over the emitter, 0.24 um off the routes
+BASE_M2  = (-2.41, -0.975, -1.33, 0.975)    # Metal2, 0.5 um off the emitter's Metal2
+COLL_M2  = (1.30, -0.925, 2.86, 0.925)
+EMITTER  = (-0.785, -0.925, 0.77, 0.925)    # the HBT's own Metal2 on the emitter
 RING_OUT = (-3.13, -3.15, 3.58, 3.15)
 RING_IN  = (-2.63, -2.65, 3.08, 2.65)
 
+# Straps: Metal2 from each pad over a link to a landing of Metal2 to Metal5,
+# TopMetal1 over the landing and under the TopMetal2 port.  Every strap metal
+# above Metal2 keeps 1 um or more off the emitter's.  x from the column
+# centre, y from the top edge.
+BASE_LINK = (-2.70, -4.925, -1.33, -3.40)
+BASE_LAND = (-4.80, -4.20, -2.60, -0.60)
+BASE_TM1  = (-5.05, -4.25, -2.95, -0.05)
+COLL_LINK = (1.30, -4.975, 2.70, -3.40)
+COLL_LAND = (2.60, -4.20, 4.80, -0.60)
+COLL_TM1  = (2.95, -4.25, 5.05, -0.05)
+PORT_LOW  = -3.96                 # bottom of a base or collector TopMetal2 port
+
+# Emitter: down the HBT's Metal2 to a farm of cuts below the bars, 1 um off
+# the pads, up to the C_E bottom plate on Metal5
+FARM = (-2.6, -11.8, 3.1, -7.875)
+
 LINE_PH_PER_UM = 0.4              # 60 ohm line of the match cells
 
-# Resistance of one cut (ohm) and of Metal2 (ohm per square), from the kit's
+# Resistance of one cut (ohm) and of a square of metal (ohm), from the kit's
 # typical extraction stack (sg13g2_typ.itf)
-CUT_OHM = {1: 9.0, 2: 9.0, 3: 9.0, 4: 9.0, 5: 2.2, 6: 1.1}
-METAL2_OHM = 0.088
+CUT_OHM   = {1: 9.0, 2: 9.0, 3: 9.0, 4: 9.0, 5: 2.2, 6: 1.1}
+SHEET_OHM = {1: 0.110, 2: 0.088, 5: 0.088, 6: 0.018, 7: 0.011}
 
 # Centre heights above Activ (um), from the kit's 2.5D stack (sg13g2_beol.lyd25)
 STACK_Z = {"Metal1": 1.25, "Metal2": 2.245, "Metal3": 3.275, "Metal5": 5.335, "TopMetal1": 7.43, "TopMetal2": 12.73}
@@ -210,13 +223,13 @@ TM1_INSET_X, TM1_INSET = plate.left, plate.bottom
 # ------------------------------------------------------------------------------
 def ring_tap(x, every_side):
     """Contacts and Metal1 on the substrate ring.  An active HBT is tapped on
-    the two sides away from its bar pads, which keeps vss off base and
-    collector."""
+    the bottom side only, which keeps vss off the pads and from under the
+    straps above it."""
     ox1, oy1, ox2, oy2 = RING_OUT
     ix1, iy1, ix2, iy2 = RING_IN
-    sides = [(ox1, oy1, ox2, iy1), (ox1, iy2, ox2, oy2)]
+    sides = [(ox1, oy1, ox2, iy1)]
     if every_side:
-        sides += [(ox1, iy1, ix1, iy2), (ix2, iy1, ox2, iy2)]
+        sides += [(ox1, iy2, ox2, oy2), (ox1, iy1, ix1, iy2), (ix2, iy1, ox2, iy2)]
     for x1, y1, x2, y2 in sides:
         metal(1, x + x1, Y_Q + y1, x + x2, Y_Q + y2)
         size, space = 0.16, 0.20
@@ -234,44 +247,34 @@ def ring_tap(x, every_side):
 def bar_to_metal2(x, pad, strap):
     """Metal1 pad widened from a device bar, its cuts and the Metal2 over it.
 
-    Returns the resistance of the cuts.
+    Returns the cut area and the number of cuts.
     """
     x1, y1, x2, y2 = pad
     metal(1, x + x1, Y_Q + y1, x + x2, Y_Q + y2)
-    cuts = vias(1, x + x1 + 0.05, Y_Q + y1 + 0.05, x + x2 - 0.05, Y_Q + y2 - 0.05)
     x1, y1, x2, y2 = strap
     metal(2, x + x1, Y_Q + y1, x + x2, Y_Q + y2)
-    return CUT_OHM[1] / cuts
+    # the full 0.05 um enclosure on the long sides, the least on the others
+    area = (max(pad[0], strap[0]) + 0.01, Y_Q + y1 + 0.05, min(pad[2], strap[2]) - 0.01, Y_Q + y2 - 0.05)
+    return area, vias(1, x + area[0], area[1], x + area[2], area[3])
 
 
-def port_route(x, strap, second, port_x):
-    """Metal2 and Metal3 in parallel from a bar pad up and over to a port stack.
-
-    Returns the resistance of the port stack's cuts.
-    """
+def port_strap(x, link, land, top1, port_x):
+    """From a pad's Metal2 over the link to the landing, up to TopMetal1 and
+    under the TopMetal2 port.  Returns the cut area and count of each level
+    above Via1."""
+    metal(2, x + link[0], link[1], x + link[2], link[3])
+    lx1, ly1, lx2, ly2 = x + land[0], land[1], x + land[2], land[3]
+    for level in (2, 3, 4, 5):
+        metal(level, lx1, ly1, lx2, ly2)
+    tx1, ty1, tx2, ty2 = x + top1[0], top1[1], x + top1[2], top1[3]
+    metal(6, tx1, ty1, tx2, ty2)
     px = x + port_x
-    half = WIDE[2] / 2
-    landing = (px - half, PORT_LOW, px + half, PAD_Y + 0.9)
-    for level, route in ((2, strap), (3, second)):
-        rx1, ry1, rx2, ry2 = x + route[0], Y_Q + route[1], x + route[2], Y_Q + route[3]
-        for shape in ((rx1, ry1, rx2, BAND_Y[1]), (min(rx1, px - half), BAND_Y[0], max(rx2, px + half), BAND_Y[1]),
-                      landing):
-            metal(level, *shape)
-    rx1, ry1, rx2, ry2 = x + second[0], Y_Q + second[1], x + second[2], Y_Q + second[3]
-    vias(2, rx1 + 0.05, ry1 + 0.05, rx2 - 0.05, ry2 - 0.05)
-    metal(4, *landing)
-    ohms = 0.0
-    for level in (2, 3, 4):
-        ohms += CUT_OHM[level] / vias(level, landing[0] + 0.05, landing[1] + 0.05, landing[2] - 0.05, landing[3] - 0.05)
-    metal(5, *landing)
-    top1 = (px - WIDE[6] / 2, PORT_LOW - 0.05, px + WIDE[6] / 2, PAD_Y + 0.95)
-    metal(6, *top1)
-    ohms += CUT_OHM[5] / vias(5, top1[0] + 0.42, top1[1] + 0.42, top1[2] - 0.42, top1[3] - 0.42)
-    metal(7, px - 1.0, B_VIAS[-1] - 1.0, px + 1.0, 0.0)
-    for y in B_VIAS:
-        cuts = vias(6, px - 0.45, y - 0.45, px + 0.45, y + 0.45)
-    ohms += CUT_OHM[6] / (cuts * len(B_VIAS))
-    return ohms
+    metal(7, px - 1.0, PORT_LOW, px + 1.0, 0.0)
+    areas = {level: (land[0] + 0.05, land[1] + 0.05, land[2] - 0.05, land[3] - 0.05) for level in (2, 3, 4)}
+    areas[5] = (max(land[0] + 0.1, top1[0] + 0.42), max(land[1] + 0.1, top1[1] + 0.42),
+                min(land[2] - 0.1, top1[2] - 0.42), min(land[3] - 0.1, top1[3] - 0.42))
+    areas[6] = (port_x - 0.45, max(top1[1], PORT_LOW) + 0.5, port_x + 0.45, min(top1[3], 0.0) - 0.5)
+    return {level: (area, vias(level, x + area[0], area[1], x + area[2], area[3])) for level, area in areas.items()}
 
 
 def draw_dummy(x):
@@ -284,23 +287,39 @@ def draw_dummy(x):
 
 
 def e_port(x):
-    """TopMetal1 neck between the base and collector landings, three TopVia2."""
+    """TopMetal1 neck from C_E up between the base and collector landings, on
+    a wide foot below them, and a column of TopVia2 up to the e port."""
     metal(6, x - NECK, BAND1 - 1.0, x + NECK, -0.05)
+    metal(6, x - FOOT[0], BAND1 - 1.0, x + FOOT[0], FOOT[1])
     metal(7, x - 1.0, E_VIAS[-1] - 0.95, x + 1.0, 0.0)
     for y in E_VIAS:
         vias(6, x - 0.45, y - 0.45, x + 0.45, y + 0.45)
+    # The fence hung from the neck screens the base strap from the collector
+    # strap; without it they share 0.17 fF, which the stage's gain multiplies.
+    half, low, high = FENCE
+    for level in (2, 3, 4, 5):
+        metal(level, x - half, low, x + half, high)
+    for level in (2, 3, 4):
+        vias(level, x - half + 0.05, low + 0.05, x + half - 0.05, high - 0.05)
+    vias(5, x - half + 0.1, low + 0.1, x + half - 0.1, high - 0.1)
+
+
+def emitter_farm(x):
+    """The HBT's Metal2 down to the farm, cuts from Metal2 to Metal5 over it."""
+    fx1, fy1, fx2, fy2 = x + FARM[0], FARM[1], x + FARM[2], FARM[3]
+    metal(2, x + EMITTER[0], fy2, x + EMITTER[2], Y_Q + EMITTER[3])
+    for level in (2, 3, 4, 5):
+        metal(level, fx1, fy1, fx2, fy2)
+    for level in (2, 3, 4):
+        vias(level, fx1 + 0.05, fy1 + 0.05, fx2 - 0.05, fy2 - 0.05)
+    return fx1, fy1, fx2, fy2
 
 
 def draw_stage(x, role):
-    """One stage or the replica; returns the cut resistance of the base and
-    collector paths of a stage."""
-    # base and collector leave on opposite sides, up to the top edge
-    cuts = {"b": bar_to_metal2(x, BASE_PAD, BASE_M2), "c": bar_to_metal2(x, COLL_PAD, COLL_M2)}
-    cuts["c"] += port_route(x, COLL_M2, COLL_M3, PORT_X["c"])
-    # R_B head into the base route
-    metal(2, x + RB_X, BAND_Y[0], x + RB_X + 0.5, RB_Y0 + 9.78)
-    metal(2, x + RB_X, BAND_Y[0], x + BASE_M2[0], BAND_Y[1])
-    metal(2, x + BASE_M2[0], Y_Q + BASE_M2[1], x + BASE_M2[2], BAND_Y[1])
+    """One stage or the replica; returns the cuts of the base and collector
+    straps of a stage, level by level."""
+    cuts = {"b": {1: bar_to_metal2(x, BASE_PAD, BASE_M2)}, "c": {1: bar_to_metal2(x, COLL_PAD, COLL_M2)}}
+    cuts["c"].update(port_strap(x, COLL_LINK, COLL_LAND, COLL_TM1, PORT_X["c"]))
 
     # R_B, top head on the base strap, foot on the vb rail
     place(rb_cell, x + RB_X, RB_Y0)
@@ -308,16 +327,9 @@ def draw_stage(x, role):
     vias(1, *head)
     vias(1, *foot)
 
-    # emitter straight up to Metal5: the C_E bottom plate on a stage
-    ex1, ey1, ex2, ey2 = x + EMITTER[0], Y_Q + EMITTER[1], x + EMITTER[2], Y_Q + EMITTER[3]
-    vias(2, ex1 + 0.05, ey1 + 0.05, ex2 - 0.05, ey2 - 0.05)
-    tx1, ty1, tx2, ty2 = x + EMIT_TOP[0], Y_Q + EMIT_TOP[1], x + EMIT_TOP[2], Y_Q + EMIT_TOP[3]
-    for level in (3, 4, 5):
-        metal(level, tx1, ty1, tx2, ty2)
-    for level in (3, 4):
-        vias(level, tx1 + 0.05, ty1 + 0.05, tx2 - 0.05, ty2 - 0.05)
-    if role != "replica":
-        metal(5, tx1, BAND1 + 0.6, tx2, ty2)
+    # emitter down to the farm; on a stage the farm's Metal5 runs on to the
+    # C_E bottom plate
+    fx1, fy1, fx2, fy2 = emitter_farm(x)
 
     # R_E under the HBT, turned so that its e head sits in the column gap.
     # Both heads are widened to pads for enough cuts, and the replica copies
@@ -333,19 +345,30 @@ def draw_stage(x, role):
     e_port(x)
 
     if role == "replica":
-        # emitter plate over to R_E; R_E back up to a neck like a stage's e,
-        # which the top edge ties to vss
-        metal(5, x - 2.2, ei_pad[1], ei_pad[2], ey2)
+        # the farm's Metal5 on to R_E as a stage's plate runs, as far out as
+        # C_B's feed allows; R_E back up to a neck like a stage's e, which the
+        # top edge ties to vss
+        metal(5, x - CAP_W / 2 - 0.6, ei_pad[1], ei_pad[2], fy2)
         metal(6, x - NECK, e_pad[1], e_pad[2] + 0.13, e_pad[3])
         metal(6, x - NECK, e_pad[1], x + NECK, BAND1 - 1.0)
-        # collector on vb
-        metal(2, x + PORT_X["c"] - 0.3, VB_RAIL[0], x + PORT_X["c"] + 0.3, PORT_LOW)
+        # base over to R_B on a bare Metal2 landing, collector on vb
+        metal(2, x + BASE_LINK[0], BASE_LINK[1], x + BASE_LINK[2], BASE_LINK[3])
+        metal(2, x + BASE_LAND[0], BASE_LAND[1], x + BASE_LAND[2], BASE_LAND[3])
+        rb_link(x, head)
+        metal(2, x + PORT_X["c"] - 0.3, VB_RAIL[0], x + PORT_X["c"] + 0.3, COLL_LAND[1] + 0.3)
         return None
 
-    cuts["b"] += port_route(x, BASE_M2, BASE_M3, PORT_X["b"])
+    cuts["b"].update(port_strap(x, BASE_LINK, BASE_LAND, BASE_TM1, PORT_X["b"]))
+    rb_link(x, head)
     # R_E e pad bridged to the C_E top plate
     metal(6, x + CAP_W / 2 - TM1_INSET_X - 0.3, e_pad[1], e_pad[2] + 0.13, e_pad[3])
     return cuts
+
+
+def rb_link(x, head):
+    """Metal2 from the R_B head over to the base landing."""
+    hx1, hy1, hx2, hy2 = head
+    metal(2, hx1 - 0.02, hy1, x + BASE_LAND[0] + 0.3, hy2)
 
 
 def draw_column(index, role):
@@ -471,7 +494,7 @@ for index in range(len(ROLES)):
     metal(7, x - half, plane_bottom, x + half, plane_top)
 metal(7, x_first - half, plane_top - 4.0, x_last + half, plane_top)
 metal(7, x_first - half, plane_top, x_first + half, -2.0)
-metal(7, x_replica - half, plane_top, x_replica + half, E_VIAS[-1] - 2.95)
+metal(7, x_replica - half, plane_top, x_replica + half, min(E_VIAS[-1] - 0.95, PORT_LOW) - 2.0)
 # kept 5 um off the vc3 strip along their long parallel run, up to a second
 # vss pad over the last dummy
 right_finger = stages[-1] + PORT_X["vc"] + VC_STRIP + 5.0
@@ -513,41 +536,138 @@ def mutual_ph(length, distance):
     return 0.2 * length * (math.asinh(ratio) - math.sqrt(1 + 1 / ratio ** 2) + 1 / ratio)
 
 
+def column_ph(count, spacing):
+    """TopVia2 cuts in one column, in parallel, with their mutual inductance."""
+    length = STACK_Z["TopMetal2"] - STACK_Z["TopMetal1"]
+    pairs = [mutual_ph(length, spacing * (j - i)) for i in range(count) for j in range(count) if i < j]
+    return (count * bar_ph(length, 0.9, 0.9) + 2 * sum(pairs)) / count ** 2
+
+
+def parallel_ph(first, second):
+    """Mutual inductance of two parallel bars along y, each (start, end, x, z,
+    width, thickness) in um, taken as filaments; bars in line are kept apart
+    by the mean distance within their section."""
+    (a1, a2), (b1, b2) = sorted(first[:2]), sorted(second[:2])
+    distance = max(math.hypot(first[2] - second[2], first[3] - second[3]),
+                   0.2235 * (first[4] + first[5] + second[4] + second[5]) / 2)
+
+    def term(u):
+        return u * math.asinh(u / distance) - math.hypot(u, distance)
+
+    return 0.1 * (term(a2 - b1) - term(a2 - b2) - term(a1 - b1) + term(a1 - b2))
+
+
+def path_ph(bars):
+    """Partial inductance of bars in series along y, each (start, end, x, z,
+    width, thickness), with the mutual inductance of every pair; the current
+    runs from start to end in each."""
+    total = sum(bar_ph(abs(b[1] - b[0]), b[4], b[5]) for b in bars)
+    for i, first in enumerate(bars):
+        for second in bars[i + 1:]:
+            sign = 1 if (first[1] - first[0]) * (second[1] - second[0]) > 0 else -1
+            total += 2 * sign * parallel_ph(first, second)
+    return total
+
+
 def emitter_ground_ph():
-    """Emitter contact (Metal1) up to the C_E plate, along TopMetal1 and up the port's TopVia2."""
-    rise = bar_ph(STACK_Z["Metal5"] - STACK_Z["Metal1"], EMITTER[2] - EMITTER[0] - 0.1, EMITTER[3] - EMITTER[1] - 0.1)
-    tongue = bar_ph(Y_Q - (BAND1 + 0.6), EMIT_TOP[2] - EMIT_TOP[0], 0.49)
-    run = sum(y - (BAND1 - TM1_INSET) for y in E_VIAS) / len(E_VIAS)
-    # the tongue down and the neck back up carry opposite currents
-    overlap = mutual_ph(Y_Q - (BAND1 + 0.6), STACK_Z["TopMetal1"] - STACK_Z["Metal5"])
-    plate = tongue + bar_ph(run, 2 * NECK, 2.0) - 2 * overlap
-    via_length = STACK_Z["TopMetal2"] - STACK_Z["TopMetal1"]
-    spacing = E_VIAS[0] - E_VIAS[1]
-    pairs = [mutual_ph(via_length, spacing * (j - i)) for i in range(3) for j in range(3) if i < j]
-    vias_up = (3 * bar_ph(via_length, 0.9, 0.9) + 2 * sum(pairs)) / 9
-    return rise + plate + vias_up
+    """Emitter contact down the HBT's Metal2, up the farm and on to the C_E
+    plate, back up the TopMetal1 neck and the port's TopVia2."""
+    width = EMITTER[2] - EMITTER[0]
+    contact = bar_ph(STACK_Z["Metal2"] - STACK_Z["Metal1"], width - 0.1, EMITTER[3] - EMITTER[1] - 0.1)
+    farm = bar_ph(STACK_Z["Metal5"] - STACK_Z["Metal2"], FARM[2] - FARM[0], FARM[3] - FARM[1])
+    plate_top = BAND1 - TM1_INSET
+    port = sum(E_VIAS) / len(E_VIAS)
+    bars = [(Y_Q, FARM[3], 0.0, STACK_Z["Metal2"], width, 0.49),
+            (FARM[3], BAND1 + 0.6, (FARM[0] + FARM[2]) / 2, STACK_Z["Metal5"], FARM[2] - FARM[0], 0.49)]
+    half, top = FOOT
+    bars += [(plate_top, top, 0.0, STACK_Z["TopMetal1"], 2 * half, 2.0),
+             (top, port, 0.0, STACK_Z["TopMetal1"], 2 * NECK, 2.0)]
+    if PAD_Y - port > 0.1:
+        bars.append((port, PAD_Y, 0.0, STACK_Z["TopMetal2"], 2.0, 3.0))
+    return contact + farm + path_ph(bars) + column_ph(len(E_VIAS), E_VIAS[0] - E_VIAS[1])
 
 
-def port_strap_ohm(strap, second, cuts):
-    """Cuts, and Metal2 and Metal3 in parallel, from a bar to its port; Magic leaves them out."""
-    rise = BAND_Y[0] - (Y_Q + strap[3])
-    widths = (strap[2] - strap[0]) + (second[2] - second[0])
-    run = abs(PORT_X["b" if strap[0] < 0 else "c"] - (strap[0] + strap[2]) / 2)
-    squares = rise / widths + run / (2 * (BAND_Y[1] - BAND_Y[0]))
-    return cuts + METAL2_OHM * squares
+def spread_ohm(level, shapes, source, sink, step=0.05):
+    """Resistance of one metal level between two via arrays, every cut of each
+    carrying an equal share of the current, from Poisson's equation on a grid
+    over the level's shapes."""
+    x0, y0 = min(b[0] for b in shapes), min(b[1] for b in shapes)
+    x1, y1 = max(b[2] for b in shapes), max(b[3] for b in shapes)
+    xs = x0 + (numpy.arange(round((x1 - x0) / step)) + 0.5) * step
+    ys = y0 + (numpy.arange(round((y1 - y0) / step)) + 0.5) * step
+
+    def inside(b):
+        return numpy.outer((ys > b[1]) & (ys < b[3]), (xs > b[0]) & (xs < b[2]))
+
+    metal = numpy.any([inside(b) for b in shapes], axis=0)
+    into, out = inside(source) & metal, inside(sink) & metal
+    feed = into / into.sum() - out / out.sum()
+    if not feed.any():
+        return 0.0
+    pairs = [(numpy.s_[1:, :], numpy.s_[:-1, :]), (numpy.s_[:, 1:], numpy.s_[:, :-1])]
+    edges = [metal[a] & metal[b] for a, b in pairs]
+
+    def laplace(v):
+        out = numpy.zeros_like(v)
+        for (a, b), edge in zip(pairs, edges):
+            out[a] += edge * (v[a] - v[b])
+            out[b] += edge * (v[b] - v[a])
+        return out
+
+    # conjugate gradients; the feed sums to zero, so the potential is found
+    # up to a constant that the answer does not depend on
+    v = numpy.zeros_like(feed)
+    r = feed.copy()
+    d, rr = r.copy(), (r * r).sum()
+    for _ in range(20 * max(v.shape)):
+        ad = laplace(d)
+        alpha = rr / (d * ad).sum()
+        v += alpha * d
+        r -= alpha * ad
+        rr, previous = (r * r).sum(), rr
+        if rr < 1e-24:
+            break
+        d = r + rr / previous * d
+    return SHEET_OHM[level] * (v * feed).sum()
 
 
-def port_strap_ph(strap):
-    """Bar contact, up and over on Metal2 and Metal3, up the port stack to TopMetal2."""
-    rise = (BAND_Y[0] + BAND_Y[1]) / 2 - Y_Q
-    run = abs(PORT_X["b" if strap[0] < 0 else "c"] - (strap[0] + strap[2]) / 2)
-    routes = STACK_Z["Metal3"] + 0.245 - (STACK_Z["Metal2"] - 0.245)
-    parts = [bar_ph(STACK_Z["Metal2"] - STACK_Z["Metal1"], strap[2] - strap[0], strap[3] - strap[1]),
-             bar_ph(rise, strap[2] - strap[0], routes), bar_ph(run, BAND_Y[1] - BAND_Y[0], routes),
-             bar_ph(STACK_Z["TopMetal1"] - (STACK_Z["Metal2"] + STACK_Z["Metal3"]) / 2, WIDE[4], WIDE[4])]
-    via_length = STACK_Z["TopMetal2"] - STACK_Z["TopMetal1"]
-    pair = mutual_ph(via_length, B_VIAS[0] - B_VIAS[1])
-    parts.append((bar_ph(via_length, 0.9, 0.9) + pair) / 2)
+def centre(area):
+    return (area[0] + area[2]) / 2, (area[1] + area[3]) / 2
+
+
+def strap_metal(bar, pad, pad_m2, link, land, top1, port_x):
+    """The bar and the shapes of each metal level that carries a strap between
+    two arrays of cuts."""
+    bar, pad, pad_m2 = ((b[0], Y_Q + b[1], b[2], Y_Q + b[3]) for b in (bar, pad, pad_m2))
+    return bar, {1: [pad], 2: [pad_m2, link, land], 5: [land], 6: [top1],
+                 7: [(port_x - 1.0, PORT_LOW, port_x + 1.0, 0.0)]}
+
+
+def port_strap_ohm(bar, pad, pad_m2, link, land, top1, port_x, cuts):
+    """Metal1 from the bar to its cuts, cuts level by level and the metal
+    between the arrays, up to the port at the top edge; Magic leaves them out."""
+    ohms = sum(CUT_OHM[level] / count for level, (_, count) in cuts.items())
+    bar, shapes = strap_metal(bar, pad, pad_m2, link, land, top1, port_x)
+    edge = (port_x - 1.0, -0.05, port_x + 1.0, 0.0)
+    for level, source, sink in ((1, bar, cuts[1][0]), (2, cuts[1][0], cuts[2][0]), (5, cuts[4][0], cuts[5][0]),
+                                (6, cuts[5][0], cuts[6][0]), (7, cuts[6][0], edge)):
+        ohms += spread_ohm(level, shapes[level], source, sink)
+    return ohms
+
+
+def port_strap_ph(bar, pad, pad_m2, link, land, top1, port_x, cuts):
+    """Bar contact, over the link on Metal2, up the landing to TopMetal1, along
+    it to the TopVia2 column and on to the port centre."""
+    (ax, ay), (bx, by) = centre(cuts[1][0]), centre(cuts[2][0])
+    _, tv1_y = centre(cuts[5][0])
+    _, tv2_y = centre(cuts[6][0])
+    parts = [bar_ph(STACK_Z["Metal2"] - STACK_Z["Metal1"], pad_m2[2] - pad_m2[0], pad_m2[3] - pad_m2[1]),
+             bar_ph(STACK_Z["TopMetal1"] - STACK_Z["Metal2"], land[2] - land[0], land[3] - land[1]),
+             column_ph(cuts[6][1], VIA_SIZE[6] + VIA_SPACE[6])]
+    for length, width, thickness in ((abs(bx - ax), link[3] - link[1], 0.49), (abs(by - ay), link[2] - link[0], 0.49),
+                                     (abs(tv2_y - tv1_y), top1[2] - top1[0], 2.0), (PAD_Y - tv2_y, 2.0, 3.0)):
+        if length > 0.1:
+            parts.append(bar_ph(length, width, thickness))
     return sum(parts)
 
 
@@ -571,10 +691,13 @@ report = [f"{name:18s} {length:7.2f} um {length * LINE_PH_PER_UM:6.2f} pH" for n
 report.append(f"{'emitter_ground':18s} {emitter_ground_ph():6.2f} pH")
 for number, x in enumerate(stages, start=1):
     report.append(f"{f'vc{number}_loop':18s} {vc_loop_ph(x + PORT_X['vc']):6.2f} pH")
-report.append(f"{'base_strap':18s} {port_strap_ph(BASE_M2):6.2f} pH")
-report.append(f"{'collector_strap':18s} {port_strap_ph(COLL_M2):6.2f} pH")
-report.append(f"{'base_strap':18s} {port_strap_ohm(BASE_M2, BASE_M3, stage_cuts['q1']['b']):6.2f} ohm")
-report.append(f"{'collector_strap':18s} {port_strap_ohm(COLL_M2, COLL_M3, stage_cuts['q1']['c']):6.2f} ohm")
+straps = {"base_strap": (BASE_BAR, BASE_PAD, BASE_M2, BASE_LINK, BASE_LAND, BASE_TM1, PORT_X["b"], stage_cuts["q1"]["b"]),
+          "collector_strap": (COLL_BAR, COLL_PAD, COLL_M2, COLL_LINK, COLL_LAND, COLL_TM1, PORT_X["c"],
+                              stage_cuts["q1"]["c"])}
+for name, strap in straps.items():
+    report.append(f"{name:18s} {port_strap_ph(*strap):6.2f} pH")
+for name, strap in straps.items():
+    report.append(f"{name:18s} {port_strap_ohm(*strap):6.2f} ohm")
 print("\n".join(report))
 
 output = globals().get("output", "build/gds/lna_core.gds")
