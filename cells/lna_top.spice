@@ -10,11 +10,11 @@
 * Drawn paths of the core that its extraction leaves out (layout/lna_core.py
 * prints them): inductance from the drawn straps and stacks, and resistance
 * of the cuts on nets that Magic leaves unresolved at an npn13G2.
-.param lbstrap  = 4.74p    $ base bar up and over to its TopMetal2 port
-.param lcstrap  = 4.59p    $ the same for the collector bar
-.param rbstrap  = 2.42     $ cuts and Metal2 to Metal3 from the base bar to its port
-.param rcstrap  = 2.36     $ the same for the collector bar
-.param lepath  = 5.61p    $ emitter down to the C_E plate and up its neck to the e port
+.param lbstrap  = 5.41p    $ base bar over to its landing, up to its TopMetal2 port
+.param lcstrap  = 5.31p    $ the same for the collector bar
+.param rbstrap  = 2.48     $ cuts and metal from the base bar to its port
+.param rcstrap  = 2.43     $ the same for the collector bar
+.param lepath  = 4.54p    $ emitter down to the C_E plate and up its neck to the e port
 .param lvc1    = 81.6p    $ vc1 strip down to C_C1, returned in the vss plane
 .param lvc2    = 85.6p    $ the same for vc2
 .param lvc3    = 55.3p    $ the same for vc3, nearer the plane's last finger
