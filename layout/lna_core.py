@@ -56,11 +56,12 @@ BAND2   = BAND1 - CAP_L - 6.4     # top of the second band of strips
 RB_X, RB_Y0 = -6.0, -11.98        # R_B body corner: top head level with the straps
 RE_X, RE_Y0 = 7.3, -15.0          # R_E turned 90 degrees, e head in the column gap
 RC_X        = 7.0                 # R_C body corner, under the collector strip
-RC_Y0       = BAND2 - CAP_L - 8.0
+RC_Y0       = BAND2 - CAP_L - 11.5
 
 VB_RAIL  = (-12.46, -12.06)             # Metal2, R_B feet
 VSS_RAIL = (-15.80, -15.50)             # Metal1, ring taps
-VDD_RAIL = (RC_Y0 - 4.0, RC_Y0 - 1.0)   # TopMetal2
+VCC_RAIL = (RC_Y0 - 4.0, RC_Y0 - 1.0)   # TopMetal2, R_C feet
+VDD_RAIL = (VCC_RAIL[0] - 8.0, VCC_RAIL[0] - 5.0)   # TopMetal2, 5 um under the vcc rail
 HANDOVER = BAND2 + 3.2                  # vc feeds step down from TopMetal2 to TopMetal1
 VC_STRIP = 3.0                          # half width of a vc strip below the ports
 PLANE_W  = 13.0                         # vss plane fingers, under the 30 um slit width
@@ -207,10 +208,7 @@ npn.copy_tree(primitives.cell("npn13G2"))
 
 rb_cell  = pcell("rppd", w="0.5u", l="9.35u", b="0")
 re_cell  = pcell("rsil", w="2u", l="4.5u", b="0")
-# Stage 2's R_C is longer: its vbc spreads furthest to reverse with mismatch
-# at fast_hot, while its forward edge at slow_cold has room to spare.
-rc_cells = {length: pcell("rppd", w="2u", l=f"{length}u", b="0") for length in (3.95, 4.2)}
-RC_LENGTH = {1: 3.95, 2: 4.2, 3: 3.95}
+rc_cell  = pcell("rsil", w="1u", l="7u", b="0")
 cap_cell = pcell("cmim", w=f"{CAP_W}u", l=f"{CAP_L}u")
 
 # the PCell's TopMetal1 plate lies inside its MIM
@@ -462,8 +460,7 @@ for number, x in enumerate(stages, start=1):
     metal(5, island[0], BAND2 + 0.6, x + CAP_W / 2 + 0.6, island[3])
     vias(5, island[0] + 0.42, island[1] + 0.42, x + CAP_W / 2 + 0.5, island[3] - 0.42)
 
-    # R_C from vdd to vc, at the strip's foot, both heads widened to pads
-    rc_cell = rc_cells[RC_LENGTH[number]]
+    # R_C from the vcc rail to vc, at the strip's foot, both heads widened to pads
     place(rc_cell, x + RC_X, RC_Y0)
     foot, head = heads(rc_cell, x + RC_X, RC_Y0)
     top_pad = (head[0], head[1], head[2], head[1] + 0.8)
@@ -473,7 +470,7 @@ for number, x in enumerate(stages, start=1):
     pad_stack(foot_pad, 1, 5)
     fx, fy = (foot_pad[0] + foot_pad[2]) / 2, (foot_pad[1] + foot_pad[3]) / 2
     vias(5, foot_pad[0] + 0.1, foot_pad[1] + 0.1, foot_pad[2] - 0.1, foot_pad[3] - 0.1)
-    metal(6, foot_pad[0] - 0.42, fy - 0.95, foot_pad[2] + 0.42, fy + 0.95)
+    metal(6, min(foot_pad[0] - 0.42, fx - 1.0), fy - 0.95, max(foot_pad[2] + 0.42, fx + 1.0), fy + 0.95)
     vias(6, fx - 0.45, fy - 0.45, fx + 0.45, fy + 0.45)
     metal(7, fx - 1.0, fy - 1.0, fx + 1.0, fy + 1.0)
 
@@ -483,11 +480,12 @@ for x in (x_first, x_last):
     metal(5, x - 1.0, y, x + 1.0, BAND1 - CAP_L - 0.6)
     bottom_to_top2(x, y)
 metal(7, x_first - 2.0, VDD_RAIL[0], x_last + 2.0, VDD_RAIL[1])
+metal(7, stages[0] + RC_X - 2.0, VCC_RAIL[0], stages[-1] + RC_X + 3.0, VCC_RAIL[1])
 
 # vss plane: a finger over each column's bypass strips, joined along the top
 # of the second band, and up the first two columns to the port
 plane_top = HANDOVER - 4.0
-plane_bottom = RC_Y0 + 2.5
+plane_bottom = RC_Y0 + 3.0
 half = PLANE_W / 2
 for index in range(len(ROLES)):
     x = column_x(index)
@@ -518,6 +516,7 @@ label(7, "vb", x_replica + PORT_X["c"], PAD_Y)
 label(7, "vss", x_first, PAD_Y)
 label(7, "vss", x_last, PAD_Y)
 label(7, "vdd", x_first, (VDD_RAIL[0] + VDD_RAIL[1]) / 2)
+label(7, "vcc", stages[0] + RC_X, (VCC_RAIL[0] + VCC_RAIL[1]) / 2)
 
 
 # ------------------------------------------------------------------------------
