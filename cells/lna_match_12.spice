@@ -12,10 +12,10 @@
 
 .param qual  = 15
 .param z0    = 60
-.param lstub = 67.4p   $ tunes c1 together with the series C
+.param lstub = 74.7p   $ tunes c1 together with the series C
 .param wdec  = 40u     $ RF short at the stub's end
 .param lline = 3.2p    $ bridges the 8 um from c1 to b2
-.param wblk  = 4.55u   $ DC block, steps c1 down to b2
+.param wblk  = 4.23u   $ DC block, steps c1 down to b2
 
 * Shunt stub
 ls     in    n1    {lstub}

@@ -12,10 +12,10 @@
 
 .param qual  = 15
 .param z0    = 60
-.param lstub = 65p   $ tunes c2 together with the series C
+.param lstub = 71.8p   $ tunes c2 together with the series C
 .param wdec  = 40u     $ RF short at the stub's end
 .param lline = 3.2p    $ bridges the 8 um from c2 to b3
-.param wblk  = 4.69u   $ DC block, steps c2 down to b3
+.param wblk  = 4.42u   $ DC block, steps c2 down to b3
 
 * Shunt stub
 ls     in    n1    {lstub}

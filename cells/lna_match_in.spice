@@ -11,8 +11,8 @@
 .param qual  = 15
 .param z0    = 60
 .param lline = 14.4p   $ feed from the pad, at least the 36 um to b1
-.param lbase = 63.1p   $ cancels the base's capacitive reactance
-.param lemit = 4.39p   $ L_E outside the core; with the drawn emitter path, 10 pH
+.param lbase = 65.6p   $ cancels the base's capacitive reactance
+.param lemit = 5.46p   $ L_E outside the core; with the drawn emitter path, 10 pH
 .param wblk  = 18u     $ DC block, 0.5 pF, charged through R_B in 3 ns
 
 * DC block

@@ -12,10 +12,10 @@
 
 .param qual  = 15
 .param z0    = 60
-.param lstub = 71p   $ tunes c3 together with the series C
+.param lstub = 76.5p   $ tunes c3 together with the series C
 .param wdec  = 40u     $ RF short at the stub's end
 .param lline = 8p      $ bridges the 20 um from c3 to the core's edge
-.param wblk  = 3.42u   $ DC block, steps c3 down to 100 ohm
+.param wblk  = 3.32u   $ DC block, steps c3 down to 100 ohm
 
 * Shunt stub
 ls     c3    n1    {lstub}
