@@ -26,7 +26,10 @@ F_CENTRE    = 140e9
 EDGE        = 100e-9
 RECORD_END  = 1.1e-6
 FIT_END     = 300e-9
-LAST_CYCLES = 10
+
+# Compression records: cycles run before the read, and cycles read
+SETTLE_CYCLES = 1540
+LAST_CYCLES   = 10
 
 # Fixed, not fitted: the enable threshold's width and the reference pin's
 # leak with the bias open
@@ -110,23 +113,45 @@ def at_frequency(freq, values, target):
 def fundamental(time, wave, freq, cycles):
     """Amplitude at freq over the last whole cycles of an evenly sampled record."""
     start = time[-1] - cycles/freq
+    if time[0] > start + 1e-2/freq:
+        raise BenchError(f"the record holds {(time[-1] - time[0])*freq:.2f} cycles, fewer than the {cycles} read")
     keep = time >= start - 1e-3/freq
     if np.count_nonzero(keep) < 16*cycles:
         raise BenchError(f"the record holds too few points in its last {cycles} cycles")
     t, v = time[keep], wave[keep]
+    steps = np.diff(t)
+    if steps.min() <= 0 or steps.max() - steps.min() > 1e-3*steps.mean():
+        raise BenchError(f"the record is not evenly sampled in its last {cycles} cycles")
     weights = np.full(t.size, 1.0)
     weights[[0, -1]] = 0.5
     phase = np.exp(-2j*np.pi*freq*t)
     return float(abs(2*np.sum(weights*v*phase)/np.sum(weights)))
 
 
+def read_record(path, settle_cycles, freq=F_CENTRE, cycles=LAST_CYCLES):
+    """Source and output amplitudes at freq over the last cycles of a record
+    of v(src) and v(rfout). The read must start settle_cycles into the run
+    or later."""
+    table = fit.read_table(path, 4)
+    time = table[:, 0]
+    if np.any(table[:, 2] != time):
+        raise BenchError(f"{path}: the source and output have different time points")
+    first = time[-1]*freq - cycles
+    if first < settle_cycles - 1e-3:
+        raise BenchError(f"{path}: the last {cycles} cycles start at cycle {first:.2f}, "
+                         f"before the record has settled at cycle {settle_cycles}")
+    try:
+        return fundamental(time, table[:, 1], freq, cycles), fundamental(time, table[:, 3], freq, cycles)
+    except BenchError as error:
+        raise BenchError(f"{path}: {error}") from None
+
+
 def read_compression(folder, levels):
     sources, outputs = [], []
     for index in range(levels):
-        table = fit.read_table(folder / f"transistor_compression_{index}.txt", 4)
-        time = table[:, 0]
-        sources.append(fundamental(time, table[:, 1], F_CENTRE, LAST_CYCLES))
-        outputs.append(fundamental(time, table[:, 3], F_CENTRE, LAST_CYCLES))
+        source, output = read_record(folder / f"transistor_compression_{index}.txt", SETTLE_CYCLES)
+        sources.append(source)
+        outputs.append(output)
     return np.array(sources), np.array(outputs)
 
 

@@ -27,7 +27,14 @@ RUNS    = ROOT / "build" / "records"
 TABLES  = ROOT / "doc" / "records"
 
 F_CENTRE    = 140e9
-LAST_CYCLES = 10
+
+# Cycles that each compression deck runs before its read. The model has no
+# bias network, so its record needs none of the transistors' settling
+# (record_compression.sp).
+SETTLE_CYCLES = {
+    "record_compression":            50,
+    "record_transistor_compression": bench.SETTLE_CYCLES,
+}
 
 # Duty cycle: en high 100 ns of every 1 us, from 100 ns
 PERIODS     = 100
@@ -60,7 +67,8 @@ def fitted(record, corner):
     out.parent.mkdir(parents=True, exist_ok=True)
     log = out.parent / f"{corner}.log"
     with open(log, "w") as stream:
-        done = subprocess.run(["signoff", "sim", CONFIG, "model", "--corner", corner, "--samples", "0", "--out", str(out)],
+        done = subprocess.run(["signoff", "sim", CONFIG, "model", "--corner", corner, "--samples", "0", "-j", "1",
+                               "--out", str(out)],
                               cwd=ROOT, stdout=stream, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
     text = log.read_text(errors="replace")
     if not re.search(rf"(?m)^model {corner}: .*s21_error_db=", text):
@@ -102,9 +110,7 @@ def sweep(folder, prefix):
         raise RecordError(f"{folder}: {len(files)} levels of {prefix}")
     points = []
     for path in files:
-        table = fit.read_table(path, 4)
-        source = bench.fundamental(table[:, 0], table[:, 1], F_CENTRE, LAST_CYCLES)
-        output = bench.fundamental(table[:, 0], table[:, 3], F_CENTRE, LAST_CYCLES)
+        source, output = bench.read_record(path, SETTLE_CYCLES[prefix])
         points.append((10*math.log10(source**2/(8*fit.Z_SOURCE)/1e-3), 10*math.log10(output**2/(2*fit.R_LOAD)/1e-3)))
     return np.array(points)
 

@@ -43,7 +43,7 @@ def write_runs(folder, nf_db, v_sat, gain_scale=1.0):
     # Compression: the output follows the limiter at each source level
     z_in = fit.input_impedance(PARAMS, 140e9)
     inner_per_volt = abs(z_in/(z_in + 50))*abs(fit.section_sum(PARAMS, 140e9))
-    time = np.arange(0, 60*64 + 1)/(64*140e9)
+    time = (bench.SETTLE_CYCLES*64 + np.arange(20*64 + 1))/(64*140e9)
     for index, level in enumerate((1e-3, 30e-3, 60e-3, 100e-3)):
         output = 0.2*level*fit.limiter_ratio(level*inner_per_volt/v_sat)[0]
         table = np.column_stack([time, level*np.sin(2*np.pi*140e9*time), time, output*np.sin(2*np.pi*140e9*time)])
@@ -79,6 +79,16 @@ def test_fit_model_follows_a_doubled_gain(tmp_path):
     write_runs(tmp_path, fit.noise_figure_db(PARAMS, 140e9, TEMP_C), v_sat=0.3, gain_scale=2.0)
     params, _, _ = bench.fit_model(tmp_path, TEMP_C)
     assert 20*math.log10(abs(fit.s21(params, 140e9)/fit.s21(PARAMS, 140e9))) == pytest.approx(6.02, abs=0.01)
+
+
+def test_fit_model_on_an_unsettled_record_fails(tmp_path):
+    write_runs(tmp_path, 7.0, v_sat=0.3)
+    path = tmp_path / "transistor_compression_2.txt"
+    table = np.loadtxt(path)
+    table[:, [0, 2]] -= (bench.SETTLE_CYCLES - 40)/140e9
+    np.savetxt(path, table)
+    with pytest.raises(bench.BenchError):
+        bench.fit_model(tmp_path, TEMP_C)
 
 
 def test_fit_model_without_a_run_fails(tmp_path):

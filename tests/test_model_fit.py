@@ -130,6 +130,71 @@ def test_frequency_must_be_in_the_sweep():
 
 
 # ------------------------------------------------------------------------------
+# Compression records
+# ------------------------------------------------------------------------------
+
+def write_record(path, first_cycle, cycles, source=0.05, output=0.2):
+    """A record as the decks write it, 64 points a cycle from first_cycle,
+    with a harmonic and an offset on the output as the transistors give."""
+    freq = 140e9
+    time = (first_cycle*64 + np.arange(cycles*64 + 1))/(64*freq)
+    wave = 2*np.pi*freq*time
+    out = output*np.cos(wave + 0.4) + 0.3*output*np.sin(2*wave) - 0.02
+    np.savetxt(path, np.column_stack([time, source*np.sin(wave), time, out]))
+    return path
+
+
+def test_settled_record_of_known_sines(tmp_path):
+    path = write_record(tmp_path / "record.txt", bench.SETTLE_CYCLES, 20)
+    source, output = bench.read_record(path, bench.SETTLE_CYCLES)
+    assert source == pytest.approx(0.05, rel=1e-3)
+    assert output == pytest.approx(0.2, rel=1e-3)
+
+
+def test_record_read_before_settling_fails(tmp_path):
+    path = write_record(tmp_path / "record.txt", 0, 60)
+    with pytest.raises(bench.BenchError, match="settled"):
+        bench.read_record(path, bench.SETTLE_CYCLES)
+
+
+def test_record_shorter_than_the_read_fails(tmp_path):
+    path = write_record(tmp_path / "record.txt", bench.SETTLE_CYCLES + 12, 8)
+    with pytest.raises(bench.BenchError, match="fewer than"):
+        bench.read_record(path, bench.SETTLE_CYCLES)
+
+
+def test_unevenly_sampled_record_fails(tmp_path):
+    path = write_record(tmp_path / "record.txt", bench.SETTLE_CYCLES, 20)
+    table = np.loadtxt(path)
+    np.savetxt(path, np.delete(table, -100, axis=0))
+    with pytest.raises(bench.BenchError, match="evenly"):
+        bench.read_record(path, bench.SETTLE_CYCLES)
+
+
+def test_record_with_two_time_bases_fails(tmp_path):
+    path = write_record(tmp_path / "record.txt", bench.SETTLE_CYCLES, 20)
+    table = np.loadtxt(path)
+    table[:, 2] *= 1.001
+    np.savetxt(path, table)
+    with pytest.raises(bench.BenchError, match="time points"):
+        bench.read_record(path, bench.SETTLE_CYCLES)
+
+
+def test_missing_record_fails(tmp_path):
+    with pytest.raises(fit.FitError):
+        bench.read_record(tmp_path / "absent.txt", bench.SETTLE_CYCLES)
+
+
+def test_garbled_record_fails(tmp_path):
+    path = write_record(tmp_path / "record.txt", bench.SETTLE_CYCLES, 20)
+    lines = path.read_text().splitlines()
+    lines[500] = lines[500].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(fit.FitError):
+        bench.read_record(path, bench.SETTLE_CYCLES)
+
+
+# ------------------------------------------------------------------------------
 # Missing or garbled output
 # ------------------------------------------------------------------------------
 

@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -12,6 +13,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 
+import bench    # noqa: E402
 import fit      # noqa: E402
 import records  # noqa: E402
 
@@ -74,15 +76,54 @@ def test_sweep_with_too_few_levels_fails(tmp_path):
         records.sweep(tmp_path, "record_compression")
 
 
-def test_sweep_powers_of_known_sines(tmp_path):
+@pytest.mark.parametrize("prefix, first_cycle, cycles", [
+    ("record_compression", 0, 60),
+    ("record_transistor_compression", 1540, 20),
+])
+def test_sweep_powers_of_known_sines(tmp_path, prefix, first_cycle, cycles):
     freq = 140e9
-    time = np.arange(0, 60*64 + 1)/(64*freq)
+    time = (first_cycle*64 + np.arange(cycles*64 + 1))/(64*freq)
     levels = [(0.01, 0.03), (0.02, 0.05), (0.05, 0.1), (0.1, 0.15)]
     for index, (source, output) in enumerate(levels):
         table = np.column_stack([time, source*np.sin(2*np.pi*freq*time), time, output*np.cos(2*np.pi*freq*time)])
-        np.savetxt(tmp_path / f"record_compression_{index}.txt", table)
-    points = records.sweep(tmp_path, "record_compression")
+        np.savetxt(tmp_path / f"{prefix}_{index}.txt", table)
+    points = records.sweep(tmp_path, prefix)
     for (source, output), (p_in, p_out) in zip(levels, points):
         # Available power of a source behind 50 ohm, and power into 100 ohm
         assert p_in == pytest.approx(10*math.log10(source**2/(8*50)/1e-3), abs=0.01)
         assert p_out == pytest.approx(10*math.log10(output**2/(2*100)/1e-3), abs=0.01)
+
+
+def test_unsettled_transistor_sweep_fails(tmp_path):
+    freq = 140e9
+    time = np.arange(60*64 + 1)/(64*freq)
+    for index in range(4):
+        table = np.column_stack([time, np.sin(2*np.pi*freq*time), time, np.cos(2*np.pi*freq*time)])
+        np.savetxt(tmp_path / f"record_transistor_compression_{index}.txt", table)
+    with pytest.raises(bench.BenchError):
+        records.sweep(tmp_path, "record_transistor_compression")
+
+
+# ------------------------------------------------------------------------------
+# Decks against their readers
+# ------------------------------------------------------------------------------
+
+def cycles(text, name):
+    found = re.search(rf"(?m)^let {name} += (\d+)\*period$", text)
+    assert found, f"no let {name} = N*period"
+    return int(found[1])
+
+
+@pytest.mark.parametrize("deck", ["transistor_compression", "record_transistor_compression"])
+def test_transistor_decks_settle_before_the_read(deck):
+    text = (ROOT / "model" / "decks" / f"{deck}.sp").read_text()
+    assert re.search(r"(?m)^let step += period/64$", text)
+    assert re.search(r"(?m)^\s*tran \$&step \$&stop \$&start \$&step$", text)
+    start, stop = cycles(text, "start"), cycles(text, "stop")
+    assert start >= bench.SETTLE_CYCLES
+    assert stop - bench.LAST_CYCLES >= start
+
+
+def test_model_deck_settles_before_the_read():
+    text = (ROOT / "model" / "decks" / "record_compression.sp").read_text()
+    assert cycles(text, "stop") - bench.LAST_CYCLES >= records.SETTLE_CYCLES["record_compression"]

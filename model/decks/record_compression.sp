@@ -22,7 +22,10 @@ nlna   rfin   rfout vdd   0     iref  en    lna_fitted
 
 .save v(src) v(rfout)
 
-* Source amplitudes from -56 dBm to -6 dBm available, in 2 dB steps
+* Source amplitudes from -56 dBm to -6 dBm available, in 2 dB steps, each
+* run for 60 cycles and read over the last 10. The model has no bias network,
+* and the carrier barely excites its slowest section (below 1 GHz): at
+* slow_cold its gain at -20 dBm moves by 0.001 dB from 60 to 6000 cycles.
 .control
 pre_osdi lna.osdi
 let period = 1/140e9

@@ -22,18 +22,23 @@ xdut   rfin   rfout vdd   0     iref  en    lna_top
 
 .save v(src) v(rfout)
 
-* Source amplitudes from -36 dBm to -12 dBm available, in 2 dB steps
+* Source amplitudes from -36 dBm to -12 dBm available, in 2 dB steps. Every
+* level settles for 1540 cycles and records 20 more, as in
+* transistor_compression.sp, whose notes give the reasons.
+.options klu
+
 .control
 let period = 1/140e9
 let step   = period/64
-let stop   = 60*period
+let start  = 1540*period
+let stop   = 1560*period
 let index  = 0
 let dbm    = -36
 while dbm < -11
   let volts = 2*sqrt(2*50*1e-3*10^(dbm/10))
   alterparam level = $&volts
   reset
-  tran $&step $&stop 0 $&step
+  tran $&step $&stop $&start $&step
   linearize
   wrdata record_transistor_compression_{$&index}.txt v(src) v(rfout)
   let index = index + 1

@@ -22,18 +22,31 @@ xdut   rfin   rfout vdd   0     iref  en    lna_top
 
 .save v(src) v(rfout)
 
-* Source amplitudes, and a record of 60 cycles sampled 64 times a cycle.
-* The fit reads the last 10 cycles, by which the networks have settled.
+* Each level runs 1560 cycles at 64 steps a cycle, and only the last 20 are
+* written, of which the fit reads the last 10. Under drive the collector feeds
+* take up the rectified current through R_C, which settles with C_C and the
+* stub's RF short (566 ohm on 3.9 pF, 2.2 ns at tt), and the gain read after
+* 60 cycles was up to 1 dB high. The first 1540 cycles (11.0 ns) are five of
+* those time constants. At slow_cold the decay is near 3 ns, so the top level
+* still reads about 0.01 dB high there.
+* ngspice keeps one largest step through a transient, and its own step control
+* over the settling part left stage 3's collector 5 mV to 20 mV off its
+* settled level, so every cycle takes 64 steps.
+* KLU reads the same gain as the default solver to 1e-5 dB here, in 0.6 times
+* the time.
+.options klu
+
 .control
 set levels = ( 1m 30m 60m 100m )
 let period = 1/140e9
 let step   = period/64
-let stop   = 60*period
+let start  = 1540*period
+let stop   = 1560*period
 let index  = 0
 foreach level $levels
   alterparam level = $level
   reset
-  tran $&step $&stop 0 $&step
+  tran $&step $&stop $&start $&step
   linearize
   wrdata transistor_compression_{$&index}.txt v(src) v(rfout)
   let index = index + 1
