@@ -468,7 +468,8 @@ model.spice. The fit takes:
   terms, from 1 to 300 GHz, with the band weighted three times,
 * sv_in from the transistors' noise figure at 140 GHz,
 * v_sat from a transient of the transistors at 140 GHz at four source
-  levels, 60 cycles each, read over the last 10,
+  levels, each read over its last 10 cycles once the collector feeds have
+  settled (section 9.1),
 * idd_on, idd_off, tau_bias and r_iref from the wake transient.
 
 en_width (0.05 V) and g_iref_off (1 nS) are fixed. The model bench runs of
@@ -502,7 +503,9 @@ difference).
 
 The input and output impedances are three- and four-element fits, so S11
 and S22 follow the transistors less closely than S21, which absorbs their
-error in its sections. The table below gives the fitted values at tt.
+error in its sections. The table below gives the fitted values at tt. v_sat
+comes from the model bench run of ``make compression`` on commit 478c5b7
+(section 9.1), and the other values from an earlier run of the same job.
 
 .. list-table::
    :header-rows: 1
@@ -518,7 +521,7 @@ error in its sections. The table below gives the fitted values at tt.
    * - sv_in
      - 7.3e-19 V^2/Hz
    * - v_sat
-     - 0.31 V
+     - 0.26 V
    * - idd_on, idd_off
      - 2.03 mA, 2.9 nA
    * - tau_bias
@@ -555,9 +558,23 @@ from its final value 50 ns after the edge at tt and 1.49 % at slow_cold.
 
 ``make compression`` (model/records.py) fits the model at each corner with
 the model bench and sweeps the available source power at 140 GHz from
--56 dBm to -6 dBm in 2 dB steps, 60 cycles a level, read over the last 10
-(doc/records/compression.csv and compression_levels.csv). A transistor sweep
-from -36 dBm to -12 dBm on the extracted core runs beside it at tt.
+-56 dBm to -6 dBm in 2 dB steps (doc/records/compression.csv and
+compression_levels.csv). A transistor sweep from -36 dBm to -12 dBm on the
+extracted core runs beside it at tt.
+
+Under drive the collector feeds take up the rectified collector current
+through R_C, which settles with C_C and the stub's RF short in about 2.2 ns
+at tt. There stage 3's collector falls by 0.16 V at the fit's top level, and
+the gain keeps falling for several nanoseconds. Every transistor level, in
+the sweep and in the model bench's fit, therefore runs 1540 cycles (11 ns,
+five of those time constants) at 64 steps a cycle and then records 20 more,
+of which the last 10 are read. The model has no bias network, so each model
+level runs 60 cycles and is read over the last 10.
+
+The table below gives the records of ``make compression`` on commit 478c5b7.
+The model rows come from the model fitted at each corner to transistor runs
+on the extracted core, and the transistor row from the extracted core
+itself.
 
 .. list-table::
    :header-rows: 1
@@ -569,24 +586,33 @@ from -36 dBm to -12 dBm on the extracted core runs beside it at tt.
      - Output 1 dB point
    * - tt
      - model
-     - 11.08 dB
-     - -21.2 dBm
-     - -11.1 dBm
+     - 11.15 dB
+     - -22.8 dBm
+     - -12.6 dBm
    * - tt
      - transistors
-     - 11.05 dB
-     - -21.2 dBm
-     - -11.1 dBm
+     - 11.12 dB
+     - -21.7 dBm
+     - -11.6 dBm
    * - slow_cold
      - model
-     - 7.17 dB
-     - -20.1 dBm
-     - -13.9 dBm
+     - 7.47 dB
+     - -20.5 dBm
+     - -14.1 dBm
    * - fast_hot
      - model
-     - 15.08 dB
-     - -24.2 dBm
-     - -10.1 dBm
+     - 15.05 dB
+     - -25.7 dBm
+     - -11.7 dBm
+
+The model's one tanh limiter does not follow the settled compression over
+the fit's levels. At tt it compresses 0.12 dB more than the transistors at
+-26.5 dBm, 0.28 dB more at -20.4 dBm and 0.17 dB less at -16.0 dBm, so its
+input 1 dB point lies 1.1 dB under the transistors'. With the 60-cycle decks
+of commit 35a8cc1 (scratch runs on the extracted core), the input 1 dB point
+at tt was -21.2 dBm for the transistors and -21.3 dBm for the model. The
+compression picture in section 6 still shows the earlier records, because
+``make plots`` has not been run since.
 
 9.2 Duty cycle
 --------------

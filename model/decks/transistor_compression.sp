@@ -30,10 +30,10 @@ xdut   rfin   rfout vdd   0     iref  en    lna_top
 * those time constants. At slow_cold the decay is near 3 ns, so the top level
 * still reads about 0.01 dB high there.
 * ngspice keeps one largest step through a transient, and its own step control
-* over the settling part left stage 3's collector 5 mV to 20 mV off its
+* over the settling part left stage 3's collector 3 mV to 19 mV off its
 * settled level, so every cycle takes 64 steps.
-* KLU reads the same gain as the default solver to 1e-5 dB here, in 0.6 times
-* the time.
+* KLU reads the same gain as the default solver to 1e-5 dB here, in about two
+* thirds of the time.
 .options klu
 
 .control
