@@ -23,21 +23,24 @@ xdut   rfin   rfout vdd   0     iref  en    lna_top
 .save v(src) v(rfout)
 
 * Each level runs 1560 cycles at 64 steps a cycle, and only the last 20 are
-* written, of which the fit reads the last 10. Under drive the collector feeds
-* take up the rectified current through R_C, which settles with C_C and the
-* stub's RF short (566 ohm on 3.9 pF, 2.2 ns at tt), and the gain read after
-* 60 cycles was up to 1 dB high. The first 1540 cycles (11.0 ns) are five of
-* those time constants. At slow_cold the decay is near 3 ns, so the top level
-* still reads about 0.01 dB high there.
+* written, of which the fit reads the last 10.  Under drive the stages
+* rectify, the supply current rises by 9 to 18 %, and the feed regulator
+* takes up the extra collector current with its loop.  In 3600-cycle scratch
+* records at 60 mV and 100 mV the output settled with a time constant near
+* 2.5 ns at tt and 3 ns at slow_cold, and after 1540 cycles (11.0 ns) it lay
+* within 0.006 dB of its final level at both corners.  Read after 60 cycles
+* it was up to 0.2 dB low.
 * ngspice keeps one largest step through a transient, and its own step control
 * over the settling part left stage 3's collector 3 mV to 19 mV off its
 * settled level, so every cycle takes 64 steps.
+* The 1 dB point of every corner lies between the 30 mV and 60 mV levels, so
+* the limiter is fitted on those two and no deeper level is run.
 * KLU reads the same gain as the default solver to 1e-5 dB here, in about two
 * thirds of the time.
 .options klu
 
 .control
-set levels = ( 1m 30m 60m 100m )
+set levels = ( 1m 30m 60m )
 let period = 1/140e9
 let step   = period/64
 let start  = 1540*period
