@@ -49,7 +49,7 @@ UNITS = {"p": 1e-12, "u": 1e-6}
 LIMITS = {"l": (2e-12, 300e-12), "w": (2.5e-6, 40e-6)}
 SP_FIGURES = ("s21_min_db", "s11_max_db", "s21_140_db", "mu_min_q140")
 FIGURES = SP_FIGURES + ("nf_140_db",)
-CELLS = ["lna_core", "lna_switch", "lna_match_in", "lna_match_12", "lna_match_23", "lna_match_out"]
+CELLS = ["lna_core", "lna_switch", "lna_feed", "lna_match_in", "lna_match_12", "lna_match_23", "lna_match_out"]
 EXTRACTED = ROOT / "build/extracted/lna_core.spice"
 DISTANCES = ROOT / "build/gds/lna_core.distances"
 

@@ -114,6 +114,68 @@ the stage currents are not moved. A series switch four times as wide gains
 (doc/attempts/iref_headroom.rst). The datasheet's pin table states the
 headroom that the reference source needs with mismatch.
 
+1.10 Base-collector voltage following the supply
+------------------------------------------------
+
+With each collector fed from vdd through R_C, vbc moved one for one with the
+supply. With the specified reference current, 200 fixed-seed samples of the
+bias bench (extracted core) gave means of +0.210 to +0.228 V at slow_cold and
+-0.031 to -0.009 V at fast_hot, with a sigma of 0.038 V and 0.043 V, so mean
+plus three sigma reached +0.345 V at slow_cold and mean less three sigma
+-0.161 V at fast_hot. The two corners' means lie 0.24 V apart, and no R_C
+could place both inside the -0.15 V to +0.3 V window. The sigma comes from
+the stage currents' mismatch (the kit draws each npn13G2 area with a 10 %
+sigma) times the 0.39 V drop across R_C.
+
+The R_C tops now join a vcc rail that a regulator, lna_feed, holds at vb.
+R_C is 57 ohm (rsil, 1 um by 7 um) in every stage, so with the 18 ohm feed
+resistor of the match cell vbc is the drop of the stage current across
+75 ohm, less the base current's drop across R_B, and no longer follows the
+supply. On the schematic the same 200 samples give means of +0.048 V at
+slow_cold and +0.065 V at fast_hot, with a sigma of 5.6 mV and 7.6 mV.
+
+1.11 iref headroom with the specified reference
+-----------------------------------------------
+
+The bench reference first delivered 550 uA at slow_cold against the pin's
+590 uA (section 2.15). With the specified current the replica's vbe rises
+and the iref headroom at slow_cold fell from 0.152 V to 0.147 V on the
+extracted core, under the 0.15 V row. The series switch is now 1000 um by
+0.2 um (100 fingers), which gives back 3 mV, and the redrawn emitter paths
+(section 4.10) most of the rest: the row reads 0.151 V. The switch leaks
+twice as much with en low, 1.1 uA at fast_hot and 85 C with the regulator,
+against the 2 uA row. The headroom with mismatch is in
+doc/attempts/iref_headroom.rst.
+
+1.12 Feed regulator first cuts
+------------------------------
+
+The first regulator compared vcc and vb through two resistive dividers
+(rhigh, 400 kohm and 600 kohm) into an NMOS pair. Its compensation capacitors
+were placed for the wrong ratio and the dividers' time constant was near
+60 ns, so after the enable edge vcc crept to its value over 300 ns. Two NMOS
+source followers now shift both inputs down by the same Vgs, with no load on
+vb and well under a nanosecond of delay.
+
+With en low, o1 was first pulled to vss so that the pass device held vcc at
+vdd. The vcc follower then drove the pair's gate high, and current ran from
+vdd through the mirror and both pair devices, backwards through the output
+device, into the pull-down: 3.7 uA at fast_hot and 85 C. The vcc follower's
+drain now has a PMOS switch and its output a pull-down, so the pair carries
+nothing when disabled.
+
+With o1 pulled to vdd instead, the pass device was off at the enable edge,
+the stages emptied the vcc node in a few nanoseconds, vcc fell to 0.26 V and
+the supply current at slow_cold was still 4.5 % off 50 ns after the edge.
+o1 is pulled to vss again, with the leak path closed as above.
+
+The review of the changed plan (design review, H1) then found wake at ss,
+1.32 V and -20 C at 2.15 %: the bias resistor gave 3 to 8 uA instead of the
+10 uA planned, so the tail current slewed o1 too slowly. The bias resistor
+is now 20 um long (about 2.5 times the current), and the compensation
+capacitor 20 um square to hold the phase margin at 59 degrees or more on the
+macro's own load. That condition is kept as the row wake_settle_high_supply.
+
 2. Testbenches
 ==============
 
@@ -189,7 +251,7 @@ deck with one function shared with the plots, leaves the segments out on
 purpose, and fails on any ngspice error.
 
 2.10 Errors behind exit 0
-------------------------
+-------------------------
 
 ``ngspice -b`` exits 0 after a deck error. The stage-gain job fails on any
 log line that starts with "error" and deletes its old outputs before a run.
@@ -226,6 +288,31 @@ The fit first held mu_min at 1.0005 or more with a steep penalty, but near
 gave gain away for a margin that it could not reach (9.75 dB against
 10.30 dB at tt). It now asks for mu above 1.00002, which the row (mu above 1)
 needs.
+
+2.15 Reference mirror held at its drain
+---------------------------------------
+
+The diode-connected master of the bench reference sat at its gate voltage
+while the output sat at the pin, so at slow_cold the output delivered
+549.8 uA against 590.4 uA, and every slow_cold figure was taken at 7 % less
+current than the pin specifies. The master's drain is now held at the pin
+voltage by a controlled source, and its drain current is returned to the
+gate. At fast_hot the first operating point settled with the gate at 16 V,
+held there by the gate's own tunnelling current into the held drain. The
+gate is now clamped under the supply, and the PTAT source cannot pull it
+below vss. The bench delivers 700.0, 590.4 and 835.3 uA at tt, slow_cold and
+fast_hot, within 0.005 % of 0.7 mA x T / 300.15 K, and the bias bench prints
+the error as the row iref_delivered.
+
+2.16 Loop-gain bench on a stand-in load
+---------------------------------------
+
+The first feed_loop bench fed the collectors through 25 ohm, as the core
+power bench does, and read a phase margin of 59 degrees at fast_hot. On the
+macro's own load (match cells, stubs, straps, supply grid) the same
+regulator gave 50 degrees (design review, H4). The bench now breaks the loop
+inside the whole macro, at the sense input that lna_top_open brings out, and
+takes the least margin over every crossing of unity gain up to 300 GHz.
 
 3. Checks of the tools
 ======================
@@ -336,6 +423,40 @@ grounded with the network. The strip and C_C carry only the feed, lna_top
 holds each strip at its loop inductance, and an 18 ohm rsil in the match
 cell damps the feed's resonance near 25 GHz. On the same networks S21 at
 140 GHz at tt rose from 10.5 dB to 11.2 dB before they were fitted again.
+
+4.10 Straps redrawn for less node capacitance
+---------------------------------------------
+
+The Metal3 base and collector routes ran 0.24 um from the emitter stack and
+cost about 0.8 fF a node on their own. They are gone: each pad now reaches
+a Metal2 to Metal5 landing of 35 cuts a level under its TopMetal2 port, every
+strap metal above Metal2 is a micrometre or more from emitter metal, and a
+Metal2 to Metal5 fence hangs from the e neck between the two landings. Each
+base and collector holds 3.9 to 4.1 fF where it held 4.9 to 5.2 fF, and the
+base-collector coupling fell from 0.189 fF to 0.021 fF. Each emitter now
+goes down its own Metal2 to a farm of cuts on the C_E plate, 1.53 ohm where
+it was 2.19 ohm, and the replica's emitter is drawn the same way.
+
+Failures on the way: a first landing beside the pad, with TopMetal1 running
+6 um up to the port 1.64 um from the e neck, held 4.7 to 5.0 fF a node,
+because thick TopMetal1 couples across Magic's 8 um halo, so the lateral
+runs stay low and only the landing rises under its port. Cutting the neck
+short below the HBT doubled the base-collector coupling to 0.36 fF (about
+0.3 dB), because the neck screened the two TopMetal1 pads. Without the fence
+the two landings shared 0.17 fF. A Metal3 to Metal5 emitter stack with a
+Metal5 tongue added 0.07 fF a node and was dropped. Wider landings, a third
+TopVia2 and taller pads moved the gain by under 0.05 dB, as capacitance and
+resistance traded evenly.
+
+4.11 R_C feet on the vcc rail
+-----------------------------
+
+R_C moved from the vdd rail to a vcc rail, with the vdd rail 5 um under it.
+The first draw failed DRC twice: the TopMetal1 pad under each foot's TopVia2
+followed the 1 um rsil head and enclosed the via by less than 0.5 um
+(TV2.c), and the feet's TopMetal2 pads stood 1.9 um from the vss plane's
+fingers (TM2.b asks 2 um). The pad is now at least 2 um wide and the plane
+ends 3 um above R_C.
 
 5. Extraction and drawn paths
 =============================
@@ -457,6 +578,21 @@ the base and 2.36 ohm at the collector, not 2.36 and 2.32 ohm. lna_top
 carries the corrected figures, and S21 at 140 GHz at tt moved from 11.16 dB
 to 11.13 dB (``make test``, extracted core).
 
+5.4 Strap resistance and inductance solved on the drawing
+---------------------------------------------------------
+
+layout/lna_core.py now solves each strap's metal resistance on a grid and
+the emitter path's inductance with the mutual inductance of every pair of
+bars. Two failures came with it: treating each via array as one conductor
+gave no answer where one array lies inside another, so the current is
+shared equally among the cuts, and bars in line divided by zero in the
+mutual-inductance formula, so they are kept apart by the mean distance
+within their section. The new solve counts more of the metal than the old
+formula (0.28 ohm against 0.15 ohm), so the printed strap resistance rose
+from 2.42 ohm to 2.48 ohm while the cuts fell. The emitter path reads
+4.54 pH, of which 0.31 pH is the drawing and the rest the new formula (the
+old drawing reads 4.85 pH in it).
+
 6. Model
 ========
 
@@ -540,3 +676,28 @@ records.py first wrote its log of the model bench into the folder that it
 gave signoff sim as --out, and signoff refused a folder holding files that
 it did not write. The log now sits beside that folder.
 
+6.9 Compression read before the feeds had settled
+-------------------------------------------------
+
+The transistor compression deck that fits the limiter, and the transistor
+point of ``make compression``, read the output over cycles 50 to 60. Under
+drive the stages rectify, the supply current rises 9 to 18 %, and with the
+feeds of the time (R_C of 566 ohm on 3.9 pF, 2.2 ns) the gain read up to 1 dB
+high. Both decks now run 1540 cycles before the record is read. With the
+regulated feed the output settles with a time constant near 2.5 ns at tt and
+3 ns at slow_cold, and by cycle 1540 it lies within 0.006 dB of its level
+after 3600 cycles (scratch records at 60 mV and 100 mV). ngspice keeps one
+largest step for a whole transient, and its own step control over the
+settling part left stage 3's collector up to 19 mV off and the gain up to
+0.055 dB off, so every cycle takes 64 steps, and KLU keeps the run time
+within reason.
+
+6.10 tanh limiter against settled compression
+---------------------------------------------
+
+Fitted on settled records at 30, 60 and 100 mV, the one-parameter tanh
+compressed 0.12 dB and 0.28 dB more than the transistors at 30 mV and 60 mV
+and 0.17 dB less at 100 mV, so the model's input 1 dB point at tt lay 1.1 dB
+below the transistors'. The 1 dB point of every corner lies between the
+30 mV and 60 mV levels, so the limiter is fitted on those two, and the
+100 mV level is no longer run.

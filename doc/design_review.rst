@@ -15,7 +15,11 @@ models. The fourth reviewed the plan for the drawn core and the model. The
 fifth reviewed the drawn core as built (section 6), with hand calculations,
 the kit's stack and models, and short single-stage runs of its own. The
 model as built was then reviewed apart from its writing, on its sources,
-by reading and by runs on scratch copies (section 7). Each fault below
+by reading and by runs on scratch copies (section 7). The design as built
+was reviewed again on its bias, compression records and gain (section 8),
+and the regulated collector feed that followed was reviewed before it was
+adopted, by a reader who got only the specification and the changed plan
+(section 9). Each fault below
 keeps its failing case, its severity, the fix taken (or the reason for
 none) and the bench, row or run that covers it. A row named in the last
 column is a row of the sign-off configuration; "pending" means the part is
@@ -363,8 +367,103 @@ fix taken and the test or run that now covers each.
      - The note gives the figures of the current core
      - tests/faults/stub_length_slip.patch
 
-8. Runs made for the reviews
-============================
+8. Review of the design as built, bias and drawing
+==================================================
+
+The design as built, drawn core and model included, was reviewed by reading
+and by single-bench runs on scratch copies, with 200-sample bias runs,
+settled compression transients and a cascade bound over stage size and
+current. The table below lists its findings on the bias, the compression
+records and the gain, with the fix taken and the run that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 28 7 22 16
+
+   * - No.
+     - Fault
+     - Failing case
+     - Sev.
+     - Fix
+     - Covered by
+   * - G1
+     - The bias rows at slow_cold were met only because the bench reference delivered 7 % less than the pin specifies
+     - The bench mirror gave 550 uA at slow_cold against 590 uA; with an exact PTAT source iref_headroom read 0.147 V against 0.15 V and vbc reached 0.327 V in 20 samples
+     - high
+     - The bench reference holds its master's drain at the pin voltage and delivers the specified current within 0.005 %; the bias was redesigned for it (G2, G5)
+     - bias bench (iref_ua, row iref_delivered) at every corner; make crossings
+   * - G2
+     - The base-collector window was fitted to one 20-sample draw and cannot hold three sigma with vbc following the supply
+     - Over 200 samples vbc spread with a sigma of 0.043 V, and the corners' means lie 0.22 V apart, so mean plus and minus three sigma left the 0.45 V window at both corners
+     - medium
+     - The three R_C are equal (57 ohm rsil) and fed from vcc, which the new regulator lna_feed holds at vb, so vbc no longer follows the supply and its sigma is the stage current's mismatch on 75 ohm
+     - make mismatch (200 samples at slow_cold and fast_hot, doc/mismatch.csv); rows vbc1_window to vbc3_window, feed_phase_margin
+   * - G3
+     - The compression figures were read before the bias had settled under drive
+     - The transistor decks read cycles 50 to 60, while the collector feeds settled over about 2.2 ns; the input 1 dB point at tt read -21.2 dBm unsettled and about -21.7 dBm settled
+     - low
+     - Both transistor compression decks read after 1540 cycles, which leaves under 0.006 dB at tt and slow_cold with the regulated feed; the limiter is fitted on the two levels around the 1 dB point
+     - model bench; make compression (doc/records/compression.csv)
+   * - G4
+     - No stage size or current within 4 mW reaches 15 dB
+     - A Q = 15 cascade bound gave 12.0 dB at 140 GHz at tt for one unit at 0.7 mA with the drawn straps, and less for larger stages
+     - analysis
+     - gain_typ and s21_band are locked as out of reach with one record per attempt; the straps were redrawn for less node capacitance as attempt 5
+     - doc/attempts/gain_1.rst to gain_5.rst; sp_on at every corner
+   * - G5
+     - The bench reference could not deliver the specified current even when widened
+     - The harness mirror at 0.93 V at slow_cold gave 549.8 uA against 590.4 uA, because its master sat at its gate voltage
+     - high
+     - As G1; the bias bench prints iref_ua and its error against 0.7 mA x T / 300.15 K, held within 1 % as a row
+     - bias bench (row iref_delivered) at every corner and crossing
+
+9. Review of the regulated collector feed
+=========================================
+
+The change of G2 (lna_feed, vcc, equal R_C, the loop bench) was reviewed
+before it was adopted, by a reader who got only the specification and the
+changed plan and who ran single benches on the schematic core, operating
+points at eleven conditions, 200-sample operating points, loop gain on the
+real load at eight conditions and the planted fault. The table below lists
+the faults found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 28 7 22 16
+
+   * - No.
+     - Fault
+     - Failing case
+     - Sev.
+     - Fix
+     - Covered by
+   * - H1
+     - Wake-up missed the 2 % row at ss, 1.32 V and -20 C
+     - settle_error_pct read 2.15 %, because the bias resistor gave 3 to 8 uA instead of 10 uA and the tail current slewed o1 too slowly
+     - high
+     - Bias resistor shortened to 20 um and compensation capacitor widened to 20 um square; that condition is kept as a row
+     - row wake_settle_high_supply
+   * - H2
+     - The model bench no longer ran
+     - Its cell list lacked lna_feed, so transistor_sp stopped with an unknown subcircuit and model_s21 was not measured
+     - high
+     - lna_feed added to the model bench's cells
+     - row model_s21 at every corner
+   * - H3
+     - The drawn core and the core power bench were not updated
+     - layout/lna_core.py still drew R_C as rppd from vdd with no vcc port, and core_power.sp instantiated lna_core with 15 nodes
+     - high
+     - R_C drawn as 1 um by 7 um rsil from a vcc rail and port; core_power ties vcc to vdd
+     - lvs and drc of lna_core; row core_power_typ
+   * - H4
+     - The loop bench did not load the regulator as the macro does
+     - With 25 ohm collector feeds the bench read 59 degrees at fast_hot, against 50 degrees on the macro's own match cells, stubs and grid
+     - medium
+     - The loop is broken inside the whole macro (lna_top_open brings out the sense input) and the least margin over every unity crossing to 300 GHz is taken
+     - row feed_phase_margin
+
+10. Runs made for the reviews
+=============================
 
 The stage-gain table (doc/stage_gain.csv, from ``make stage-gain``, schematic)
 gives the maximum available gain of one stage in place at 7.2 dB at 140 GHz at
