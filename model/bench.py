@@ -28,8 +28,9 @@ RECORD_END  = 1.1e-6
 FIT_END     = 300e-9
 
 # Compression records: cycles run before the read, and cycles read
-SETTLE_CYCLES = 1540
-LAST_CYCLES   = 10
+SETTLE_CYCLES       = 1540
+SMALL_SIGNAL_CYCLES = 50
+LAST_CYCLES         = 10
 
 # Fixed, not fitted: the enable threshold's width and the reference pin's
 # leak with the bias open
@@ -147,9 +148,12 @@ def read_record(path, settle_cycles, freq=F_CENTRE, cycles=LAST_CYCLES):
 
 
 def read_compression(folder, levels):
+    """The small-signal record first, then every compressed level, each read
+    after its own settling count."""
     sources, outputs = [], []
     for index in range(levels):
-        source, output = read_record(folder / f"transistor_compression_{index}.txt", SETTLE_CYCLES)
+        settle = SMALL_SIGNAL_CYCLES if index == 0 else SETTLE_CYCLES
+        source, output = read_record(folder / f"transistor_compression_{index}.txt", settle)
         sources.append(source)
         outputs.append(output)
     return np.array(sources), np.array(outputs)
@@ -157,10 +161,10 @@ def read_compression(folder, levels):
 
 def compression_levels():
     text = (DECKS / "transistor_compression.sp").read_text()
-    found = re.search(r"(?m)^set levels = \(([^)]*)\)", text)
-    if not found:
-        raise BenchError("transistor_compression.sp sets no levels")
-    return len(found[1].split())
+    written = re.findall(r"(?m)^\s*wrdata transistor_compression_(\d+)\.txt ", text)
+    if sorted(map(int, written)) != list(range(len(written))) or len(written) < 2:
+        raise BenchError("transistor_compression.sp must write a small-signal record and at least one level")
+    return len(written)
 
 
 # ------------------------------------------------------------------------------

@@ -335,8 +335,8 @@ def fit_compression(amplitudes, gain_ratio):
     """v_sat of the limiter from the inner amplitude at each level and the
     transistors' gain over their small-signal gain at that level."""
     amplitudes, gain_ratio = np.asarray(amplitudes, float), np.asarray(gain_ratio, float)
-    if amplitudes.size < 2 or np.any(gain_ratio <= 0) or np.any(amplitudes <= 0):
-        raise FitError("compression needs two or more levels with positive figures")
+    if amplitudes.size < 1 or np.any(gain_ratio <= 0) or np.any(amplitudes <= 0):
+        raise FitError("compression needs one or more levels with positive figures")
 
     def residual(x):
         return 20*np.log10(limiter_ratio(amplitudes/math.exp(x[0]))) - 20*np.log10(gain_ratio)

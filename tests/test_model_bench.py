@@ -43,8 +43,9 @@ def write_runs(folder, nf_db, v_sat, gain_scale=1.0):
     # Compression: the output follows the limiter at each source level
     z_in = fit.input_impedance(PARAMS, 140e9)
     inner_per_volt = abs(z_in/(z_in + 50))*abs(fit.section_sum(PARAMS, 140e9))
-    time = (bench.SETTLE_CYCLES*64 + np.arange(20*64 + 1))/(64*140e9)
-    for index, level in enumerate((1e-3, 30e-3, 60e-3, 100e-3)):
+    for index, level in enumerate((1e-3, 45e-3)):
+        settle = bench.SMALL_SIGNAL_CYCLES if index == 0 else bench.SETTLE_CYCLES
+        time = (settle*64 + np.arange(10*64 + 1))/(64*140e9)
         output = 0.2*level*fit.limiter_ratio(level*inner_per_volt/v_sat)[0]
         table = np.column_stack([time, level*np.sin(2*np.pi*140e9*time), time, output*np.sin(2*np.pi*140e9*time)])
         np.savetxt(folder / f"transistor_compression_{index}.txt", table)
@@ -83,7 +84,7 @@ def test_fit_model_follows_a_doubled_gain(tmp_path):
 
 def test_fit_model_on_an_unsettled_record_fails(tmp_path):
     write_runs(tmp_path, 7.0, v_sat=0.3)
-    path = tmp_path / "transistor_compression_2.txt"
+    path = tmp_path / "transistor_compression_1.txt"
     table = np.loadtxt(path)
     table[:, [0, 2]] -= (bench.SETTLE_CYCLES - 40)/140e9
     np.savetxt(path, table)

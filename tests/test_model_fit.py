@@ -91,6 +91,14 @@ def test_limiter_ratio():
     assert fit.limiter_ratio(100)[0] == pytest.approx(4/math.pi/100, rel=0.02)
 
 
+def test_compression_fit_from_one_level():
+    for v_sat in (0.15, 0.3):
+        ratio = fit.limiter_ratio(np.array([0.2])/v_sat)
+        assert fit.fit_compression([0.2], ratio) == pytest.approx(v_sat, rel=1e-3)
+    with pytest.raises(fit.FitError):
+        fit.fit_compression([], [])
+
+
 def test_compression_fit_recovers_limit():
     amplitudes = np.array([0.05, 0.1, 0.2, 0.4])
     for v_sat in (0.15, 0.3):

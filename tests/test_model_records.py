@@ -109,21 +109,26 @@ def test_unsettled_transistor_sweep_fails(tmp_path):
 # ------------------------------------------------------------------------------
 
 def cycles(text, name):
-    found = re.search(rf"(?m)^let {name} += (\d+)\*period$", text)
+    found = re.findall(rf"(?m)^let {name} += (\d+)\*period$", text)
     assert found, f"no let {name} = N*period"
-    return int(found[1])
+    return [int(value) for value in found]
 
 
-@pytest.mark.parametrize("deck", ["transistor_compression", "record_transistor_compression"])
-def test_transistor_decks_settle_before_the_read(deck):
+@pytest.mark.parametrize("deck, first", [("transistor_compression", bench.SMALL_SIGNAL_CYCLES),
+                                         ("record_transistor_compression", bench.SETTLE_CYCLES)])
+def test_transistor_decks_settle_before_the_read(deck, first):
+    """The small-signal record of the fit deck may be read early; every
+    compressed level only after the settling count."""
     text = (ROOT / "model" / "decks" / f"{deck}.sp").read_text()
     assert re.search(r"(?m)^let step += period/64$", text)
     assert re.search(r"(?m)^\s*tran \$&step \$&stop \$&start \$&step$", text)
-    start, stop = cycles(text, "start"), cycles(text, "stop")
-    assert start >= bench.SETTLE_CYCLES
-    assert stop - bench.LAST_CYCLES >= start
+    starts, stops = cycles(text, "start"), cycles(text, "stop")
+    assert len(starts) == len(stops)
+    for index, (start, stop) in enumerate(zip(starts, stops)):
+        assert start >= (first if index == 0 else bench.SETTLE_CYCLES)
+        assert stop - bench.LAST_CYCLES >= start
 
 
 def test_model_deck_settles_before_the_read():
     text = (ROOT / "model" / "decks" / "record_compression.sp").read_text()
-    assert cycles(text, "stop") - bench.LAST_CYCLES >= records.SETTLE_CYCLES["record_compression"]
+    assert cycles(text, "stop")[0] - bench.LAST_CYCLES >= records.SETTLE_CYCLES["record_compression"]

@@ -11,11 +11,12 @@ The specification asks for S21 of at least 15 dB at 140 GHz at typical
 estimated wire loads (5 fF on every RF node), each run with the netlist in
 ngspice at the three corners of the locked limits, and reached 13.73 dB at
 140 GHz at tt. Attempt 4 was made on the drawn and extracted core with the
-drawn paths that the extraction leaves out carried in lna_top, and reaches
-11.13 dB at tt, with a band minimum of 8.99 dB at tt and 5.30 dB at
-slow_cold (``make test``, extracted core, the other blocks schematic). With
-R_C2 lengthened afterwards for the vbc window, ``make test`` reads 11.10 dB,
-8.96 dB and 5.28 dB, and these figures stand in signoff/pending.
+drawn paths that the extraction leaves out carried in lna_top, and reached
+11.13 dB at tt. Attempt 5 redrew the straps for less node capacitance and
+fitted the networks again, and with the regulated collector feed reaches
+12.45 dB at tt, with a band minimum of 10.30 dB at tt and 7.08 dB at
+slow_cold (extracted core, the other blocks schematic). These figures stand
+in signoff/pending.
 
 2. Analysis
 ===========
@@ -77,6 +78,11 @@ table below sums them up.
      - extracted core
      - 11.13 dB
      - 5.30 dB
+   * - 5, straps redrawn for less capacitance
+     - doc/attempts/gain_5.rst
+     - extracted core
+     - 12.45 dB
+     - 7.08 dB
 
 4. The crossings
 ================
@@ -119,12 +125,12 @@ band row, listed in signoff/pending.
 5. What would close the rows
 ============================
 
-The drawn and extracted core settles gain_typ at 11.1 dB at tt, 3.9 dB
-short, after four attempts. The schematic's earlier forecast of 15.08 dB
-with 2 fF wire loads did not hold, because the drawing needs about 5 fF on
-each base and collector and a few ohm in each strap to reach TopMetal2 ports.
-The row stays unmet and pending with its extracted figure. s21_band at
-slow_cold stays out of reach as analysed in section 2, at 5.28 dB.
+After five attempts the drawn and extracted core holds gain_typ at
+12.45 dB at tt, 2.55 dB short. The drawing now holds about 4 fF on each base
+and collector and 2.4 ohm in each strap to reach TopMetal2 ports, and the
+networks' Q of 15 costs the rest. The row stays unmet and pending with its
+extracted figure. s21_band at slow_cold stays out of reach as analysed in
+section 2, at 7.08 dB.
 
 Each of the following changes the specification or the architecture and is
 not taken here: inductors and lines with a Q well above 15 (the loss of the
