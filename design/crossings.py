@@ -34,6 +34,7 @@ BENCHES = {
     "noise": ("nf_140_db",),
     "wake":  ("settle_error_pct", "pdc_mw"),
     "off":   ("idd_off_ua",),
+    "feed_loop": ("phase_margin_deg",),
 }
 
 # The off bench runs at 85 C only, where the disabled-current row is set.
@@ -80,6 +81,7 @@ BOUNDS = {
     "vbc3_v":           Bound(low=-0.15, high=0.3),
     "iref_headroom_v":  Bound(low=0.15),
     "iref_error_pct":   Bound(low=-1, high=1),
+    "phase_margin_deg": Bound(low=45),
     "kick_decay":       Bound(high=0.25),
     "mu_min":           Bound(low=1, above=True),
     "settle_error_pct": Bound(high=2),

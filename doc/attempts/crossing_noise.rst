@@ -12,6 +12,14 @@ against the 10 dB that the noise row asks at the three locked corners. Every
 other bounded figure holds there (doc/crossings.csv). The case is listed in
 signoff/pending with that figure.
 
+The analysis below named a less forward vbc at low supply as the way out.
+The regulated collector feed (design notes, section 1.10) holds vbc at
++0.081 V there, where it was +0.24 V to +0.27 V, and ``make crossings`` on
+the design with the feed and the redrawn straps gives a noise figure of
+9.76 dB and S21 of 5.31 dB at hbt_wcs_hot_low (extracted core,
+doc/crossings.csv). The case is met and has left signoff/pending; the
+attempts below stand as the record of what the input network could not do.
+
 2. Analysis
 ===========
 

@@ -89,9 +89,11 @@ table below sums them up.
 
 ``make crossings`` (extracted core, doc/crossings.csv) runs sp_on at six
 crossings of supply, temperature and kit corners outside the locked
-corners. The band minimum misses 12 dB at five of them, for the reason of
+corners. The band minimum misses 12 dB at four of them, for the reason of
 section 2: the stages' own gain falls with slow HBTs, with cold, and most
-with slow HBTs at 85 C, while the networks cost the same.
+with slow HBTs at 85 C, while the networks cost the same. The table below
+is from the design with the regulated collector feed and the straps of
+attempt 5.
 
 .. list-table::
    :header-rows: 1
@@ -100,25 +102,25 @@ with slow HBTs at 85 C, while the networks cost the same.
      - S21, 130 to 150 GHz
      - S21 at 140 GHz
    * - slow_cold_high (ss, all wcs, 1.32 V, -20 C)
-     - 6.24 dB
-     - 8.17 dB
+     - 7.10 dB
+     - 9.03 dB
    * - fast_hot_low (ff, all bcs, 1.08 V, 85 C)
-     - 11.41 dB
-     - 13.76 dB
+     - 13.58 dB
+     - 15.96 dB
    * - hbt_wcs_hot_low (HBT wcs, 1.08 V, 85 C)
-     - 1.35 dB
-     - 2.87 dB
+     - 3.75 dB
+     - 5.31 dB
    * - hbt_wcs_hot_high (HBT wcs, 1.32 V, 85 C)
-     - 3.16 dB
-     - 4.71 dB
+     - 3.77 dB
+     - 5.32 dB
    * - passives_slow (ff, passives wcs, HBT bcs, 1.32 V, 85 C)
-     - 12.15 dB
-     - 14.69 dB
+     - 13.30 dB
+     - 15.84 dB
    * - passives_fast (ss, passives bcs, HBT wcs, 1.08 V, -20 C)
-     - 5.55 dB
-     - 7.21 dB
+     - 7.18 dB
+     - 8.86 dB
 
-Each of attempts 1 to 4 fitted the networks at the locked corners, and none
+Each of attempts 1 to 5 fitted the networks at the locked corners, and none
 of them could lift the stages' own gain, so these cases stand with the
 band row, listed in signoff/pending.
 

@@ -6,42 +6,51 @@ iref headroom with mismatch: attempts
 ===================
 
 The project's own row iref_headroom asks that the vdd node stands at least
-0.15 V above the iref pin, so that the bench's PMOS mirror stays in
-saturation. The nominal row is met at every corner, least at slow_cold
-(0.152 V). With mismatch the rule is missed: ``make mismatch`` (20
-fixed-seed samples, extracted core, the switch and match cells as
-schematics) gives a least of 0.142 V at slow_cold, with a mean of 0.151 V
-and a sigma of 5.2 mV. That figure stands in signoff/pending.
+0.15 V above the iref pin, so that a reference source on the macro's vdd
+stays in saturation, and the rule with mismatch asks it of mean less three
+sigma over 200 fixed-seed samples at slow_cold. The nominal row is met at
+every corner, least at slow_cold (0.151 V). With mismatch the rule is
+missed: ``make mismatch`` (200 samples, extracted core, the switch, the feed
+regulator and the match cells as schematics) gives a mean of 0.1506 V and a
+sigma of 5.0 mV at slow_cold, so mean less three sigma is 0.136 V, and the
+least sample is 0.137 V. That figure stands in signoff/pending.
+
+Attempts 1 to 3 below were made while the bench reference delivered 7 %
+less than the specified current at slow_cold (550 uA against 590 uA), which
+left the replica's vbe about 2 mV lower and the headroom correspondingly
+higher. Attempt 4 was made with the specified current.
 
 2. Analysis
 ===========
 
 The iref pin sits one replica vbe above vss, plus the replica's drops and
-the series switch.
+the series switch, as below for slow_cold with the specified current.
 
 .. list-table::
    :header-rows: 1
 
    * - Part of the iref pin voltage at slow_cold
      - Drop
-   * - Replica vbe at 0.55 mA and -20 C
+   * - Replica vbe at 0.59 mA and -20 C
      - about 0.90 V
-   * - R_E copy (20 ohm) and the drawn emitter cuts (about 9 ohm)
-     - about 16 mV
+   * - R_E copy (20 ohm) and the drawn emitter path
+     - about 13 mV
    * - Base current through the R_B copy (5 kohm)
      - about 5 mV
-   * - Series PMOS switch, 500 um by 0.2 um
-     - under 8 mV
+   * - Series PMOS switch, 1000 um by 0.2 um
+     - about 3 mV
 
-The supply is 1.08 V less the bench grid's 3 mV. The spread with mismatch
-comes from the replica (the kit draws every npn13G2 area with a 10 % sigma,
-about 2.2 mV of vbe at -20 C) and from the copies of R_B and R_E. Twenty
-samples reach about two sigma below the mean, so the mean must be near
-0.161 V for every sample to hold, 9 mV above the 0.152 V of the design. The
-switch can give back at most its own 8 mV. The replica's drops are copied
-in every stage and set their currents, so they cannot be cut in the replica
-alone. The rule is therefore out of reach with this replica and switch,
-short of another bias scheme, which would change the architecture.
+The supply is 1.08 V less the bench grid's 3 mV. The replica's drops are
+copied in every stage and set their currents, so only the series switch,
+the replica's emitter wiring and the base current's drop across the R_B copy
+can give headroom without moving the stage currents. The spread with
+mismatch comes from the replica (the kit draws every npn13G2 area with a
+10 % sigma, about 2.2 mV of vbe at -20 C) and from the copies of R_B and
+R_E, 5.0 mV in all. Mean less three sigma needs a mean of 0.165 V, 14 mV
+above the design's 0.151 V, while the switch has about 3 mV left to give,
+and halving R_B 2.5 mV. The rule is therefore out of reach with this replica
+and switch, short of another bias scheme, which would change the
+architecture.
 
 3. Attempt 1: the design as drawn
 =================================
@@ -72,10 +81,28 @@ Series switch 2000 um by 0.13 um, on a scratch copy. The samples span
 left is now mostly the replica's. The off bench at fast_hot and 85 C reads
 6.42 uA, which breaks the 2 uA row. Not kept.
 
-6. What the reference source needs
+6. Attempt 4: the specified reference, a switch twice as wide, redrawn emitters
+================================================================================
+
+With the bench reference holding the specified 590.4 uA at slow_cold, the
+nominal headroom on the extracted core fell to 0.147 V. The series switch
+was made 1000 um by 0.2 um (100 fingers) and the emitters of the stages and
+the replica were redrawn through wide cut arrays to the C_E plates (gain
+attempt 5). The nominal row then reads 0.151 V (``signoff run
+signoff/lna.toml``), and the disabled current at fast_hot and 85 C 1.10 uA
+with the feed regulator. ``make mismatch`` gives the 200-sample figures of
+section 1: mean 0.1506 V, sigma 5.0 mV, mean less three sigma 0.136 V.
+
+Halving R_B and its copy (2.5 kohm) gave 2.5 mV more on the schematic, and
+R_E at 15 ohm would give about 3 mV at the cost of a tenth more current
+mismatch. Together with the switch, which has at most 3 mV left, these
+reach about 0.159 V nominal, still 6 mV short of the 0.165 V that three
+sigma needs. Neither was kept.
+
+7. What the reference source needs
 ==================================
 
-With mismatch the iref pin can stand 0.142 V below the vdd node at
-slow_cold, and the datasheet's pin table asks the reference source for
-that headroom. The bench mirror still delivers 546.8 uA to 553.4 uA over
-the same samples, against 550 uA nominal.
+With mismatch the iref pin can stand 0.137 V below the vdd node at
+slow_cold (least of 200 samples), and the datasheet's pin table asks the
+reference source for 0.135 V of headroom. The bench reference delivers
+586.7 uA to 593.9 uA over the same samples, against 590.4 uA specified.
