@@ -5,7 +5,7 @@
 SHELL    := /bin/bash
 CONFIG   := signoff/lna.toml
 CORE     := signoff/lna_core.toml
-BENCHES  := sp_on sp_off noise wake off bias kick model
+BENCHES  := sp_on sp_off noise wake off bias kick feed_loop model
 PYTHON   ?= python3
 PDK_ROOT ?= /opt/pdk
 KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz

@@ -10,9 +10,12 @@ passive millimetre-wave imager on IHP SG13G2. Three common-emitter npn13G2
 stages run at 0.7 mA each, a third of the peak-fT current density, with the
 base-collector junction slightly forward-biased, from a 1.2 V supply. A
 one-unit replica fed by a reference current sets every stage current through
-its base resistor, and each collector resistor R_C sets its stage's
-base-collector voltage. An sg13_lv switch network opens the reference path
-and pulls the bases low when en is low, and the macro wakes within 50 ns.
+its base resistor. The collector resistors R_C hang from a rail vcc, which a
+small regulator (lna_feed) holds at the replica's base voltage vb, so the
+drop of each stage current across its R_C sets its base-collector voltage
+whatever the supply. An sg13_lv switch network opens the reference path,
+pulls the bases low and turns the regulator off when en is low, and the
+macro wakes within 50 ns.
 
 The core (four HBTs, their bias resistors and every capacitor) is drawn by
 layout/lna_core.py and extracted. The matching networks lie outside the
@@ -26,7 +29,7 @@ The signal path runs left to right, and the bias path below it.
 
 ::
 
-            vdd --+------------ R_C x3 -- vc1..vc3 (C_C to vss) -- feed -- stub ends (RF short)
+            vdd -- lna_feed (vcc held at vb) -- vcc -- R_C x3 -- vc1..vc3 (C_C to vss) -- feed -- stub ends
                   |
  rfin - M_IN - Q1 (R_E||C_E, L_E) - M_12 - Q2 (R_E||C_E) - M_23 - Q3 (R_E||C_E) - M_OUT - rfout
                   | R_B            | R_B                | R_B
@@ -67,13 +70,13 @@ The macro has the pins below. Voltages are with respect to vss.
      - 1.2 V CMOS, high enables, low powers down
 
 The iref pin sits at vb, the replica's collector, plus the drop of the
-series switch, 0.89 V at tt and 0.93 V at slow_cold (wake transient of
-the model bench in the run named in section 5, extracted core). With mismatch it can stand
-0.142 V below the vdd node at slow_cold (section 7), so the reference source
-must deliver its current with 0.14 V of headroom at 1.08 V. The source must
-be powered from the macro's vdd and must never drive the pin above it. When
-the macro is disabled the pin rises to vdd, and the source must then stop
-without harm.
+series switch, 0.89 V at tt and 0.93 V at slow_cold (bias bench of the run
+named in section 5, extracted core). With mismatch it can stand 0.137 V
+below the vdd node at slow_cold (least of 200 samples, section 7), so the
+reference source must deliver its current with 0.135 V of headroom at
+1.08 V. The source must be powered from the macro's vdd and must never
+drive the pin above it. When the macro is disabled the pin rises to vdd,
+and the source must then stop without harm.
 
 The core's ports lie on its top edge as TopMetal2 pads, 2 um wide with 2 um
 between them, in the order below from left to right. The gaps are those that
@@ -103,6 +106,10 @@ section 5).
      - over the last dummy
      -
 
+vdd and vcc are TopMetal2 rails along the bottom edge: vcc joins the feet
+of the three R_C, and vdd, 5 um below it, the vdd bypass strips. Both are
+labelled at the left end of their rail.
+
 4. Operating conditions
 =======================
 
@@ -127,9 +134,9 @@ and HBTs, 1.32 V, 85 C).
      - 27 C
      - 85 C
    * - Reference current into iref
-     - 550 uA (-20 C)
-     - 688 uA (27 C)
-     - 844 uA (85 C)
+     - 590.4 uA (-20 C)
+     - 700.0 uA (27 C)
+     - 835.3 uA (85 C)
    * - Source impedance at rfin
      -
      - 50 ohm
@@ -139,19 +146,22 @@ and HBTs, 1.32 V, 85 C).
      - 100 ohm with 10 fF
      -
 
-The reference currents are those that the benches' PTAT mirror delivers in
-the bias bench of the run named in section 5.
+The reference current is 0.7 mA x T / 300.15 K. The benches' PTAT mirror
+delivers it within 0.005 % at every corner in the bias bench of the run
+named in section 5 (row iref_delivered), and within 1 % at every crossing
+(section 7).
 
 5. Electrical characteristics
 =============================
 
 The table below gives the figures of one run of ``make test`` on the sources
-of commit bf22ba1 (``signoff run signoff/lna.toml``, verdict SIGNOFF OPEN,
+of commit SOURCES (``signoff run signoff/lna.toml``, verdict SIGNOFF OPEN,
 and ``signoff run signoff/lna_core.toml``, verdict SIGNOFF PASS). Every
 transistor figure comes from the drawn and extracted core, with the switch,
-the match networks and the bench circuits as schematics, because they are
-never drawn. signoff labels such runs "schematic" as soon as one block is.
-Figures marked "model" come from the Verilog-A model of the same run.
+the feed regulator, the match networks and the bench circuits as
+schematics, because they are never drawn. signoff labels such runs
+"schematic" as soon as one block is. Figures marked "model" come from the
+Verilog-A model of the same run, and "bench" from the bench reference.
 
 .. list-table::
    :header-rows: 1
@@ -164,102 +174,143 @@ Figures marked "model" come from the Verilog-A model of the same run.
      - Source
    * - S21 at 140 GHz
      - at least 15 dB at tt
-     - 11.10 dB
-     - 7.18 dB
-     - 15.12 dB
+     - 12.45 dB
+     - 9.02 dB
+     - 15.97 dB
      - extracted
    * - S21, least from 130 to 150 GHz
      - at least 12 dB
-     - 8.96 dB
-     - 5.28 dB
-     - 12.74 dB
+     - 10.30 dB
+     - 7.08 dB
+     - 13.59 dB
      - extracted
    * - S11, greatest from 130 to 150 GHz
      - at most -7 dB
-     - -12.80 dB
-     - -13.48 dB
-     - -10.84 dB
+     - -14.03 dB
+     - -14.25 dB
+     - -12.39 dB
      - extracted
    * - Noise figure at 140 GHz
      - at most 10 dB
-     - 7.02 dB
-     - 7.57 dB
-     - 6.65 dB
+     - 6.92 dB
+     - 7.36 dB
+     - 6.61 dB
      - extracted
    * - mu, least from 1 to 300 GHz, enabled
      - above 1
-     - 1.000016
-     - 1.000016
-     - 1.000015
+     - 1.000038
+     - 1.000040
+     - 1.000036
      - extracted
    * - mu, least from 1 to 300 GHz, disabled
      - above 1
-     - 1.000015
-     - 1.000015
-     - 1.000015
+     - 1.000042
+     - 1.000044
+     - 1.000040
      - extracted
    * - DC power, settled
      - at most 4 mW at tt
-     - 3.26 mW
-     - 2.34 mW
-     - 4.44 mW
+     - 3.41 mW
+     - 2.56 mW
+     - 4.51 mW
      - extracted
    * - Supply current error 50 ns after enable
      - at most 2 %
-     - 0.018 %
-     - 0.034 %
-     - 0.001 %
+     - 0.078 %
+     - 0.090 %
+     - 0.088 %
+     - extracted
+   * - Supply current error 50 ns after enable, ss, 1.32 V, -20 C (own row)
+     - at most 2 %
+     - 
+     - 0.25 %
+     - 
      - extracted
    * - Supply current, disabled, at 85 C
      - at most 2 uA
-     - 0.089 uA
-     - 0.020 uA
-     - 0.377 uA
+     - 0.28 uA
+     - 0.07 uA
+     - 1.10 uA
      - extracted
    * - Stage currents
-     -
-     - 677 to 678 uA
-     - 538 to 539 uA
-     - 838 to 840 uA
+     - 
+     - 689 to 691 uA
+     - 581 to 583 uA
+     - 822 to 824 uA
      - extracted
+   * - Reference current against 0.7 mA x T / 300.15 K (own row)
+     - within 1 %
+     - -0.000 %
+     - -0.004 %
+     - -0.000 %
+     - bench
    * - vdd node less the iref pin (own row)
      - at least 0.15 V
-     - 0.304 V
-     - 0.152 V
-     - 0.467 V
+     - 0.307 V
+     - 0.151 V
+     - 0.474 V
      - extracted
    * - Base-collector voltage, stages 1, 2, 3 (own rows)
      - -0.15 V to 0.3 V
-     - +0.077, +0.099, +0.078 V
-     - +0.175, +0.195, +0.176 V
-     - -0.033, -0.008, -0.032 V
+     - +0.068, +0.068, +0.068 V
+     - +0.060, +0.060, +0.060 V
+     - +0.079, +0.079, +0.079 V
+     - extracted
+   * - Feed regulator phase margin (own row)
+     - at least 45 degrees
+     - 63.2 degrees
+     - 70.6 degrees
+     - 59.6 degrees
      - extracted
    * - Kick response, late over early peak (own row)
      - at most 0.25
-     - 0.014
+     - 0.013
      - 0.016
-     - 0.010
+     - 0.009
      - extracted
    * - Model S21 at 140 GHz against the transistors
      - within 0.5 dB
+     - 0.003 dB
      - 0.001 dB
      - 0.002 dB
-     - 0.010 dB
-     - model
-   * - Model S21 at 140 GHz, en low
-     -
-     - -197 dB
-     - -180 dB
-     - -214 dB
      - model
 
 The specification bounds the DC power at tt only. At fast_hot the supply is
-10 % higher and the PTAT reference 23 % higher than at tt, so the power is
-4.44 mW. The core
-alone, fed as in the macro, draws 3.27 mW at tt on its own power bench
-(signoff/lna_core.toml). The stage currents run 1 % to 2 % below the
-reference current, partly because the replica's vss return is drawn but not
-extracted (design notes, section 5.1).
+10 % higher and the PTAT reference 19 % higher than at tt, so the power is
+4.51 mW. The core alone, with vcc tied to vdd, draws 3.39 mW at tt on its
+own power bench (signoff/lna_core.toml). The stage currents run within 2 %
+of the reference current (design notes, section 5.1).
+
+5.1 Collector feed regulator
+----------------------------
+
+lna_feed holds vcc at vb with two matched NMOS source followers into an
+NMOS pair with a PMOS mirror load, and a 300 um by 0.13 um sg13_lv PMOS pass
+device from vdd, compensated by 0.6 pF from its gate to vcc. Its bias comes
+from vdd through rhigh. With en low the pass device is fully on, so vcc
+stands at vdd, and the followers, pair and bias carry no current. The table
+below gives its loop on the macro's own load (feed_loop bench, loop broken
+at the sense input) in the run named above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Loop gain at 1 kHz
+     - 48.6 dB
+     - 40.7 dB
+     - 51.3 dB
+   * - Unity-gain frequency
+     - 43 MHz
+     - 27 MHz
+     - 54 MHz
+   * - Phase margin
+     - 63.2 degrees
+     - 70.6 degrees
+     - 59.6 degrees
 
 6. Curves
 =========
@@ -294,63 +345,108 @@ C_E, C_C, C_B and the vdd bypass as strips behind it.
 7. Mismatch and crossings
 =========================
 
-The mismatch run (``make mismatch``, 20 fixed-seed samples, extracted core,
-doc/mismatch.csv) gives the spread below. Bias currents are untrimmed. The
-stage currents' sigma over mean at tt is 9.9 %, 12.3 % and 11.2 % in the
-same run of ``make test``.
+The mismatch run (``make mismatch``, fixed seeds, extracted core,
+doc/mismatch.csv) gives the spread below: 20 samples of the gain, noise and
+power at tt, and 200 samples of the bias at slow_cold and fast_hot, where
+the base-collector voltage and the iref headroom are judged at mean plus
+and minus three sigma. Bias currents are untrimmed. The stage currents'
+sigma over mean at tt is 10.8 %, 12.3 % and 12.3 % in the run named in
+section 5.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - Corner
+     - Samples
      - Mean
      - Sigma
-     - Least
-     - Greatest
+     - Least to greatest
+     - Mean less to plus three sigma
    * - S21 at 140 GHz
      - tt
-     - 10.94 dB
-     - 0.37 dB
-     - 10.05 dB
-     - 11.62 dB
+     - 20
+     - 12.34 dB
+     - 0.48 dB
+     - 11.63 dB to 13.18 dB
+     - 10.91 dB to 13.78 dB
    * - Noise figure at 140 GHz
      - tt
-     - 7.11 dB
-     - 0.26 dB
-     - 6.62 dB
-     - 7.65 dB
+     - 20
+     - 6.88 dB
+     - 0.20 dB
+     - 6.55 dB to 7.21 dB
+     - 6.27 dB to 7.49 dB
    * - DC power
      - tt
-     - 3.29 mW
-     - 0.22 mW
-     - 2.85 mW
-     - 3.74 mW
+     - 20
+     - 3.48 mW
+     - 0.26 mW
+     - 3.05 mW to 4.02 mW
+     - 2.69 mW to 4.27 mW
    * - vdd node less the iref pin
      - slow_cold
-     - 0.151 V
-     - 0.005 V
-     - 0.142 V
-     - 0.159 V
-   * - Base-collector voltage, all stages
+     - 200
+     - 0.1506 V
+     - 5.0 mV
+     - 0.1367 V to 0.1613 V
+     - 0.1356 V to 0.1657 V
+   * - Base-collector voltage, stage 1
      - slow_cold
-     - +0.189 V (stage 1)
-     - 0.040 to 0.048 V
-     - +0.088 V
-     - +0.291 V
-   * - Base-collector voltage, all stages
+     - 200
+     - 0.0600 V
+     - 6.8 mV
+     - 0.0422 V to 0.0803 V
+     - 0.0395 V to 0.0806 V
+   * - Base-collector voltage, stage 2
+     - slow_cold
+     - 200
+     - 0.0599 V
+     - 6.7 mV
+     - 0.0435 V to 0.0794 V
+     - 0.0397 V to 0.0801 V
+   * - Base-collector voltage, stage 3
+     - slow_cold
+     - 200
+     - 0.0602 V
+     - 6.7 mV
+     - 0.0453 V to 0.0848 V
+     - 0.0402 V to 0.0802 V
+   * - Base-collector voltage, stage 1
      - fast_hot
-     - -0.016 V (stage 1)
-     - 0.049 to 0.059 V
-     - -0.140 V
-     - +0.107 V
+     - 200
+     - 0.0791 V
+     - 9.1 mV
+     - 0.0541 V to 0.1048 V
+     - 0.0519 V to 0.1063 V
+   * - Base-collector voltage, stage 2
+     - fast_hot
+     - 200
+     - 0.0790 V
+     - 8.9 mV
+     - 0.0542 V to 0.1046 V
+     - 0.0524 V to 0.1056 V
+   * - Base-collector voltage, stage 3
+     - fast_hot
+     - 200
+     - 0.0794 V
+     - 8.8 mV
+     - 0.0582 V to 0.1116 V
+     - 0.0529 V to 0.1059 V
+
+Every base-collector voltage holds the -0.15 V to +0.3 V window at three
+sigma with more than 0.19 V to spare. The iref headroom at three sigma is
+0.136 V against 0.15 V, listed in section 10. The power's mean over the
+samples is 3.48 mW against 3.41 mW nominal, and the nominal plus two sigma
+is 3.94 mW. One of the 20 samples draws 4.02 mW, just above the 4 mW that
+the specification sets for the nominal part.
 
 The crossings run (``make crossings``, extracted core, doc/crossings.csv)
 runs every bench at the six crossings below. The S21 band row misses 12 dB
-at five of them, as it does at slow_cold and tt, and the noise figure
-exceeds 10 dB with slow HBTs at 85 C and 1.08 V. Both are listed in
-section 10. Every other bounded figure (S11, mu, wake, disabled current,
-iref headroom, base-collector window, kick) holds at every crossing.
+at four of them, as it does at slow_cold and tt, and is listed in section
+10. Every other bounded figure (S11, noise figure, mu, wake, disabled
+current, iref headroom, reference current, base-collector window, feed
+regulator phase margin, kick) holds at every crossing.
 
 .. list-table::
    :header-rows: 1
@@ -362,48 +458,55 @@ iref headroom, base-collector window, kick) holds at every crossing.
      - S21, 130 to 150 GHz
      - Noise figure
      - DC power
+     - Feed phase margin
    * - slow_cold_high
      - ss, all wcs
      - 1.32 V, -20 C
-     - 8.17 dB
-     - 6.24 dB
-     - 7.43 dB
-     - 3.06 mW
+     - 9.03 dB
+     - 7.10 dB
+     - 7.36 dB
+     - 3.16 mW
+     - 63.6 degrees
    * - fast_hot_low
      - ff, all bcs
      - 1.08 V, 85 C
-     - 13.76 dB
-     - 11.41 dB
-     - 6.76 dB
-     - 3.46 mW
+     - 15.96 dB
+     - 13.58 dB
+     - 6.61 dB
+     - 3.66 mW
+     - 64.3 degrees
    * - hbt_wcs_hot_low
      - tt, HBT wcs
      - 1.08 V, 85 C
-     - 2.87 dB
-     - 1.35 dB
-     - 10.22 dB
-     - 3.38 mW
+     - 5.31 dB
+     - 3.75 dB
+     - 9.76 dB
+     - 3.62 mW
+     - 69.5 degrees
    * - hbt_wcs_hot_high
      - tt, HBT wcs
      - 1.32 V, 85 C
-     - 4.71 dB
-     - 3.16 dB
-     - 9.82 dB
-     - 4.34 mW
+     - 5.32 dB
+     - 3.77 dB
+     - 9.76 dB
+     - 4.45 mW
+     - 63.5 degrees
    * - passives_slow
      - ff, passives wcs, HBT bcs
      - 1.32 V, 85 C
-     - 14.69 dB
-     - 12.15 dB
-     - 6.53 dB
-     - 4.41 mW
+     - 15.84 dB
+     - 13.30 dB
+     - 6.48 dB
+     - 4.47 mW
+     - 64.7 degrees
    * - passives_fast
      - ss, passives bcs, HBT wcs
      - 1.08 V, -20 C
-     - 7.21 dB
-     - 5.55 dB
-     - 7.77 dB
-     - 2.35 mW
+     - 8.86 dB
+     - 7.18 dB
+     - 7.57 dB
+     - 2.57 mW
+     - 68.1 degrees
 
 8. Model
 ========
@@ -467,9 +570,9 @@ model.spice. The fit takes:
 * the sections by vector fitting of S21 divided by the model's own port
   terms, from 1 to 300 GHz, with the band weighted three times,
 * sv_in from the transistors' noise figure at 140 GHz,
-* v_sat from a transient of the transistors at 140 GHz at four source
-  levels, each read over its last 10 cycles once the collector feeds have
-  settled (section 9.1),
+* v_sat from a transient of the transistors at 140 GHz at a 45 mV source
+  level near the 1 dB point, read over its last 10 cycles after 1540
+  cycles, against a 1 mV level read after 50 cycles (section 9.1),
 * idd_on, idd_off, tau_bias and r_iref from the wake transient.
 
 en_width (0.05 V) and g_iref_off (1 nS) are fixed. The model bench runs of
@@ -486,26 +589,26 @@ difference).
      - S11 error
      - S22 error
    * - tt
-     - 0.015 dB
-     - 0.09 degrees
+     - 0.014 dB
+     - 0.08 degrees
      - 0.18
      - 0.13
    * - slow_cold
-     - 0.009 dB
-     - 0.07 degrees
-     - 0.14
+     - 0.012 dB
+     - 0.10 degrees
+     - 0.15
      - 0.10
    * - fast_hot
-     - 0.012 dB
-     - 0.07 degrees
+     - 0.019 dB
+     - 0.10 degrees
      - 0.24
      - 0.17
 
 The input and output impedances are three- and four-element fits, so S11
 and S22 follow the transistors less closely than S21, which absorbs their
-error in its sections. The table below gives the fitted values at tt. v_sat
-comes from the model bench run of ``make compression`` on commit 478c5b7
-(section 9.1), and the other values from an earlier run of the same job.
+error in its sections. The table below gives the fitted values at tt from
+the model bench run of ``make compression`` on the sources of commit
+SOURCES.
 
 .. list-table::
    :header-rows: 1
@@ -513,21 +616,21 @@ comes from the model bench run of ``make compression`` on commit 478c5b7
    * - Parameter
      - tt
    * - r_in, l_in, c_in
-     - 44.1 ohm, 51.6 pH, 20.2 fF
+     - 49.6 ohm, 48.5 pH, 20.1 fF
    * - r_out, l_out, c_out, c_blk
-     - 197 ohm, 71.7 pH, 9.5 fF, 22.7 fF
+     - 202 ohm, 76.8 pH, 8.5 fF, 21.7 fF
    * - Sections in the band (f_k, q_k)
-     - 126.8 GHz 5.3, 143.4 GHz 2.8, 176.3 GHz 2.7, 204.3 GHz 2.3
+     - 126.6 GHz 5.2, 143.5 GHz 2.7, 178.7 GHz 2.6, 212.0 GHz 2.4
    * - sv_in
-     - 7.3e-19 V^2/Hz
+     - 8.1e-19 V^2/Hz
    * - v_sat
-     - 0.26 V
+     - 0.34 V
    * - idd_on, idd_off
-     - 2.03 mA, 2.9 nA
+     - 2.14 mA, 22 nA
    * - tau_bias
-     - 9.2 ns
+     - 8.8 ns
    * - r_iref
-     - 1.30 kohm
+     - 1.27 kohm
 
 8.3 Use
 -------
@@ -542,13 +645,15 @@ The model reproduces S21, the noise figure and the supply current of the
 fitted corner. It leaves out S12, the noise figure's slope with frequency,
 and any dependence on vdd or temperature away from the fitted corner. With
 en low it keeps its enabled port impedances and passes nothing, where the
-transistors give S11 of -4.5 dB, S22 of -9.6 dB and S21 of -30.9 dB at
+transistors gave S11 of -4.5 dB, S22 of -9.6 dB and S21 of -30.9 dB at
 140 GHz at tt (a scratch run of the model bench's S-parameter deck with en
-low, extracted core). Its supply
-current rises and falls with one lag (9.2 ns at tt, 12.4 ns at slow_cold),
-slower than the transistors' (design notes 6.4). In the same run its settled
-power matches the transistors' to 0.001 mW, and its supply current is 0.35 %
-from its final value 50 ns after the edge at tt and 1.49 % at slow_cold.
+low, extracted core, before the regulated collector feed and the redrawn
+straps; it was not run again). Its supply current rises and falls with one
+lag (8.8 ns at tt, 11.0 ns at slow_cold, 7.1 ns at fast_hot), slower than
+the transistors' (design notes 6.4). In the model bench runs of ``make
+compression`` its settled power matches the transistors', and its supply
+current is 0.26 % from its final value 50 ns after the edge at tt and 0.80 %
+at slow_cold.
 
 9. Records from the model
 =========================
@@ -562,19 +667,21 @@ the model bench and sweeps the available source power at 140 GHz from
 compression_levels.csv). A transistor sweep from -36 dBm to -12 dBm on the
 extracted core runs beside it at tt.
 
-Under drive the collector feeds take up the rectified collector current
-through R_C, which settles with C_C and the stub's RF short in about 2.2 ns
-at tt. There stage 3's collector falls by 0.16 V at the fit's top level, and
-the gain keeps falling for several nanoseconds. Every transistor level, in
-the sweep and in the model bench's fit, therefore runs 1540 cycles (11 ns,
-five of those time constants) at 64 steps a cycle and then records 20 more,
-of which the last 10 are read. The model has no bias network, so each model
-level runs 60 cycles and is read over the last 10.
+Under drive the stages rectify, the supply current rises by 9 to 18 %, and
+the feed regulator takes up the extra collector current with its loop. The
+output settles with a time constant near 2.5 ns at tt and 3 ns at slow_cold
+(design notes 6.9). Every compressed transistor level, in the sweep and in
+the model bench's fit, therefore runs 1540 cycles (11 ns) at 64 steps a
+cycle and then records 20 more, of which the last 10 are read; by then the
+output lies within 0.006 dB of its level after 3600 cycles. The model has no
+bias network, so each model level runs 60 cycles and is read over the last
+10. The limiter is fitted at one level of 45 mV near the 1 dB point (design
+notes 6.10).
 
-The table below gives the records of ``make compression`` on commit 478c5b7.
-The model rows come from the model fitted at each corner to transistor runs
-on the extracted core, and the transistor row from the extracted core
-itself.
+The table below gives the records of ``make compression`` on the sources of
+commit SOURCES. The model rows come from the model fitted at each corner to
+transistor runs on the extracted core, and the transistor row from the
+extracted core itself.
 
 .. list-table::
    :header-rows: 1
@@ -586,33 +693,29 @@ itself.
      - Output 1 dB point
    * - tt
      - model
-     - 11.15 dB
-     - -22.8 dBm
-     - -12.6 dBm
+     - 12.43 dB
+     - -21.8 dBm
+     - -10.4 dBm
    * - tt
      - transistors
-     - 11.12 dB
+     - 12.41 dB
      - -21.7 dBm
-     - -11.6 dBm
+     - -10.3 dBm
    * - slow_cold
      - model
-     - 7.47 dB
+     - 9.00 dB
      - -20.5 dBm
-     - -14.1 dBm
+     - -12.5 dBm
    * - fast_hot
      - model
-     - 15.05 dB
-     - -25.7 dBm
-     - -11.7 dBm
+     - 15.94 dB
+     - -24.9 dBm
+     - -10.0 dBm
 
-The model's one tanh limiter does not follow the settled compression over
-the fit's levels. At tt it compresses 0.12 dB more than the transistors at
--26.5 dBm, 0.28 dB more at -20.4 dBm and 0.17 dB less at -16.0 dBm, so its
-input 1 dB point lies 1.1 dB under the transistors'. With the 60-cycle decks
-of commit 35a8cc1 (scratch runs on the extracted core), the input 1 dB point
-at tt was -21.2 dBm for the transistors and -21.3 dBm for the model. The
-compression picture in section 6 still shows the earlier records, because
-``make plots`` has not been run since.
+At tt the model's input 1 dB point lies 0.1 dB under the transistors', and
+its output follows theirs within 0.03 dB up to -18 dBm of input. Deeper in
+compression the transistors limit harder than one tanh: at -16 dBm the model
+gives 0.3 dB more output, and at -12 dBm 1 dB more.
 
 9.2 Duty cycle
 --------------
@@ -674,9 +777,11 @@ lag; the transistors' own disabled current is in section 5.
 ================
 
 The rows and rules below are not met. Each stands in signoff/pending with
-its best figure, and its analysis and attempts are recorded. The figures
-are transistor figures on the extracted core, from the run named in
-section 5, from ``make mismatch`` and from ``make crossings``.
+its best figure, and its analysis and attempts are recorded. gain_typ and
+s21_band are locked as out of reach, and signoff prints them as unmet and
+recorded so. The figures are transistor figures on the extracted core, from
+the run named in section 5, from ``make mismatch`` and from ``make
+crossings``.
 
 .. list-table::
    :header-rows: 1
@@ -687,31 +792,32 @@ section 5, from ``make mismatch`` and from ``make crossings``.
      - Reason
    * - S21 at 140 GHz, typical (gain_typ)
      - at least 15 dB
-     - 11.10 dB at tt
-     - Four attempts on the networks and the stages (doc/attempts/gain.rst). The drawn straps, cuts and node capacitance cost 2.6 dB against the schematic's 13.73 dB, and four Q = 15 networks cost 6 to 8 dB.
+     - 12.45 dB at tt
+     - Five attempts on the networks, the stages and the drawing (doc/attempts/gain_1.rst to gain_5.rst). The drawn straps and about 4 fF on each base and collector, and four Q = 15 networks, hold it.
    * - S21, least from 130 to 150 GHz (s21_band)
      - at least 12 dB
-     - 5.28 dB at slow_cold, 8.96 dB at tt
+     - 7.08 dB at slow_cold, 10.30 dB at tt
      - The slow_cold band edge holds 13.8 dB of stage gain against 6 to 8 dB of network loss (doc/attempts/gain.rst).
    * - vdd node less the iref pin with mismatch (own rule)
-     - at least 0.15 V
-     - 0.142 V at slow_cold
-     - Set by the replica's vbe at -20 C against 1.08 V; three attempts on the series switch (doc/attempts/iref_headroom.rst).
+     - at least 0.15 V at mean less three sigma
+     - 0.136 V at slow_cold (200 samples)
+     - Set by the replica's vbe at -20 C against 1.08 V; four attempts on the switch, the emitter wiring and the reference (doc/attempts/iref_headroom.rst).
    * - S21, least from 130 to 150 GHz, at the crossings
      - at least 12 dB
-     - 1.35 dB with slow HBTs at 85 C and 1.08 V; missed at five of six crossings
+     - 3.75 dB with slow HBTs at 85 C and 1.08 V; missed at four of six crossings
      - The stages' own gain, as for s21_band (doc/attempts/gain.rst, section 4).
-   * - Noise figure with slow HBTs at 85 C and 1.08 V (crossing)
-     - at most 10 dB
-     - 10.22 dB
-     - Held by the stages' own gain there; three attempts on the input network (doc/attempts/crossing_noise.rst).
+
+The noise figure with slow HBTs at 85 C and 1.08 V, listed before the
+regulated collector feed at 10.22 dB, now reads 9.76 dB and is met
+(doc/attempts/crossing_noise.rst).
 
 11. Verification
 ================
 
 CI runs ``make test``: ``make gds`` and ``make model``, then ``signoff run``
-on signoff/lna.toml (kind models, every bench and the model bench at the
-three corners, a 20-sample mismatch run of the stage currents) and on
+on signoff/lna.toml (kind models, every bench, the feed regulator's loop
+bench and the model bench at the three corners, a 20-sample mismatch run of
+the stage currents) and on
 signoff/lna_core.toml (kind analog: DRC, LVS, extraction and the core's power
 bench), then the project's own tests. Each configuration plants faults that
 its checks must catch, as listed below.
@@ -723,10 +829,13 @@ its checks must catch, as listed below.
      - Slip
      - Caught by
    * - switch_width_slip
-     - series switch 50 um instead of 500 um
+     - series switch 100 um instead of 1000 um
      - iref_headroom at slow_cold
+   * - feed_miller_missing
+     - the feed regulator's compensation capacitor left out
+     - feed_phase_margin
    * - stub_length_slip
-     - first interstage stub 6.74 pH instead of 67.4 pH; in a scratch run of the model bench on a patched copy (extracted core) the model's S21 at tt moves from 11.10 dB to -16.32 dB
+     - first interstage stub 7.47 pH instead of 74.7 pH; in a scratch run of the model bench on a patched copy (extracted core) the model's S21 at tt moves from 12.45 dB to -14.61 dB
      - nf_140
    * - model_pole_hertz
      - every section's pole entered in hertz where radians are meant

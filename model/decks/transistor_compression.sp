@@ -34,10 +34,11 @@ xdut   rfin   rfout vdd   0     iref  en    lna_top
 * ngspice keeps one largest step through a transient, and its own step control
 * over the settling part left stage 3's collector 3 mV to 19 mV off its
 * settled level, so every cycle takes 64 steps.
-* The 1 dB point of every corner lies between 33 mV and 60 mV, so one level
-* of 45 mV, compressed by 0.5 to 1.5 dB, fits the limiter where the records
-* read it.  A one-parameter tanh fitted over deeper levels placed the model's
-* 1 dB point 1.1 dB low at tt.
+* The 1 dB point lies at 36 mV to 60 mV of source amplitude at the three
+* corners, so one level of 45 mV, compressed by 0.5 to 1.5 dB, fits the
+* limiter where the records read it.  A one-parameter tanh fitted over
+* deeper levels placed the model's 1 dB point 1.1 dB low at tt; fitted here
+* it lies 0.1 dB low.
 * KLU reads the same gain as the default solver to 1e-5 dB here, in about two
 * thirds of the time.
 .options klu

@@ -5,11 +5,13 @@ pixel receiver of a passive millimetre-wave imager. Three common-emitter
 npn13G2 stages run at 0.7 mA each, a third of the peak-fT current density,
 with the base-collector junction slightly forward-biased, from a 1.2 V
 supply. A one-unit replica fed by a PTAT reference current sets every stage
-current, and R_C sets each base-collector voltage. An sg13_lv switch network
-powers the macro down and wakes it within 50 ns. The core (the four HBTs,
-their bias resistors and every capacitor) is drawn by a script and extracted;
-the matching networks are lumped lines and inductors with a Q of 15 outside
-it. A Verilog-A model, fitted to the transistors at every corner, serves the
+current, and a small regulator (lna_feed) holds the collector feed rail at
+the replica's base voltage, so each R_C sets its stage's base-collector
+voltage whatever the supply. An sg13_lv switch network powers the macro
+down and wakes it within 50 ns. The core (the four HBTs, their bias
+resistors and every capacitor) is drawn by a script and extracted; the
+matching networks are lumped lines and inductors with a Q of 15 outside it.
+A Verilog-A model, fitted to the transistors at every corner, serves the
 records that are too long for transistors.
 
 The datasheet, doc/datasheet.rst, gives the pins, operating conditions,
@@ -19,44 +21,51 @@ records, and the rows not met.
 ## 1. Block diagram
 
 ```
-            vdd ──┬──────────── R_C x3 ── vc1..vc3 (C_C to vss) ── feed ── stub ends (RF short)
-                  │
- rfin ─ M_IN ─ Q1 (R_E‖C_E, L_E) ─ M_12 ─ Q2 (R_E‖C_E) ─ M_23 ─ Q3 (R_E‖C_E) ─ M_OUT ─ rfout
-                  │ R_B            │ R_B                │ R_B
-                  └────────────────┴──────── vb ────────┘  (C_B to vss)
-                                              │
- iref ─── lna_switch (PMOS series, NMOS pull-down, inverter) ─── en
-                                              │
+            vdd -- lna_feed (vcc held at vb) -- vcc -- R_C x3 -- vc1..vc3 (C_C to vss) -- feed -- stub ends
+                  |
+ rfin - M_IN - Q1 (R_E||C_E, L_E) - M_12 - Q2 (R_E||C_E) - M_23 - Q3 (R_E||C_E) - M_OUT - rfout
+                  | R_B            | R_B                | R_B
+                  +----------------+-------- vb --------+  (C_B to vss)
+                                              |
+ iref --- lna_switch (PMOS series, NMOS pull-down, inverter) --- en
+                                              |
                                   replica Q_R (R_B, R_E)
 ```
 
 ## 2. Results
 
 The table below gives the figures of one run of `make test` on the sources
-of commit bf22ba1 (`signoff run signoff/lna.toml`, verdict SIGNOFF OPEN), on
-the drawn and extracted core with the switch, the match cells and the bench
-circuits as schematics. Rows marked open stand in signoff/pending.
+of commit SOURCES (`signoff run signoff/lna.toml`, verdict SIGNOFF OPEN), on
+the drawn and extracted core with the switch, the feed regulator, the match
+cells and the bench circuits as schematics. Rows marked open stand in
+signoff/pending, where both are recorded as out of reach.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| S21 at 140 GHz, typical | at least 15 dB | 11.10 dB | | | open |
-| S21, least from 130 to 150 GHz | at least 12 dB | 8.96 dB | 5.28 dB | 12.74 dB | open |
-| S11, greatest from 130 to 150 GHz | at most -7 dB | -12.80 dB | -13.48 dB | -10.84 dB | met |
-| Noise figure at 140 GHz | at most 10 dB | 7.02 dB | 7.57 dB | 6.65 dB | met |
-| mu, least from 1 to 300 GHz, enabled and disabled | above 1 | 1.000015 | 1.000015 | 1.000015 | met |
-| DC power, settled | at most 4 mW at tt | 3.26 mW | | | met |
-| Supply current error 50 ns after enable | at most 2 % | 0.018 % | 0.034 % | 0.001 % | met |
-| Supply current, disabled, 85 C | at most 2 uA | 0.089 uA | 0.020 uA | 0.377 uA | met |
-| Model S21 at 140 GHz against transistors | within 0.5 dB | 0.001 dB | 0.002 dB | 0.010 dB | met (model) |
-| S21 at 140 GHz, stretch | at least 15 dB | 11.10 dB | 7.18 dB | 15.12 dB | missed (stretch) |
-| Noise figure at 140 GHz, stretch | at most 8 dB | 7.02 dB | 7.57 dB | 6.65 dB | met (stretch) |
+| S21 at 140 GHz, typical | at least 15 dB | 12.45 dB | | | open |
+| S21, least from 130 to 150 GHz | at least 12 dB | 10.30 dB | 7.08 dB | 13.59 dB | open |
+| S11, greatest from 130 to 150 GHz | at most -7 dB | -14.03 dB | -14.25 dB | -12.39 dB | met |
+| Noise figure at 140 GHz | at most 10 dB | 6.92 dB | 7.36 dB | 6.61 dB | met |
+| mu, least from 1 to 300 GHz, enabled and disabled | above 1 | 1.000038 | 1.000040 | 1.000036 | met |
+| DC power, settled | at most 4 mW at tt | 3.41 mW | | | met |
+| Supply current error 50 ns after enable | at most 2 % | 0.078 % | 0.090 % | 0.088 % | met |
+| Supply current, disabled, 85 C | at most 2 uA | 0.28 uA | 0.07 uA | 1.10 uA | met |
+| Model S21 at 140 GHz against transistors | within 0.5 dB | 0.003 dB | 0.001 dB | 0.002 dB | met (model) |
+| S21 at 140 GHz, stretch | at least 15 dB | 12.45 dB | 9.02 dB | 15.97 dB | missed (stretch) |
+| Noise figure at 140 GHz, stretch | at most 8 dB | 6.92 dB | 7.36 dB | 6.61 dB | met (stretch) |
 
-The drawn core alone (`signoff run signoff/lna_core.toml`, verdict SIGNOFF
-PASS) has no DRC error, matches its schematic in LVS, draws 3.27 mW at tt on
-its own power bench and covers 19800 um2. The project's own rows (iref
-headroom, base-collector window, kick decay) are met at every corner, and
-the mismatch and crossing runs, the model's records and the rows not met are
-in the datasheet.
+The project's own rows are met at every corner: the iref headroom is
+0.151 V at slow_cold, every base-collector voltage lies between +0.060 V
+and +0.079 V, the bench reference delivers the specified PTAT current within
+0.005 %, the feed regulator's phase margin is 59.6 degrees or more, wake-up
+at ss, 1.32 V and -20 C settles to 0.25 %, and the kick response decays to
+0.016 or less. The drawn core alone (`signoff run signoff/lna_core.toml`,
+verdict SIGNOFF PASS) has no DRC error, matches its schematic in LVS, and
+draws 3.39 mW at tt on its own power bench. With 200 mismatch samples
+(`make mismatch`) every base-collector voltage holds its window at three
+sigma at slow_cold and fast_hot, while the iref headroom at three sigma
+(0.136 V) is listed in signoff/pending. The mismatch and crossing runs, the
+model's records and the rows not met are in the datasheet.
 
 S21 and S11 of the extracted core at the three corners, from `make plots`:
 
@@ -82,7 +91,8 @@ the schematic, doc/stage_gain.csv), `make cascade` (a first fit of the
 networks on a cascade of the extracted stages), `make match` (fits the match
 cells on the extracted netlist), `make plots` and `make layout-png`
 (doc/img/), `make crossings` (doc/crossings.csv), `make mismatch`
-(doc/mismatch.csv), `make model` (compiles model/lna.va into
+(doc/mismatch.csv, 20 samples at tt and 200 bias samples at slow_cold and
+fast_hot), `make model` (compiles model/lna.va into
 build/model/lna.osdi), and `make compression` and `make duty-cycle`, which
 fit the model at every corner and write doc/records/.
 
@@ -99,9 +109,9 @@ which lists each row not met and each part not built yet.
 
 | Folder | Contents |
 |---|---|
-| cells/ | lna_core, lna_switch, lna_match_in, lna_match_12, lna_match_23, lna_match_out, and lna_top, which connects them and carries the drawn paths that extraction leaves out |
+| cells/ | lna_core, lna_switch, lna_feed (the collector feed regulator), lna_match_in, lna_match_12, lna_match_23, lna_match_out, and lna_top, which connects them and carries the drawn paths that extraction leaves out |
 | layout/ | lna_core.py, the script that draws the core |
-| benches/ | sp_on, sp_off, noise, wake, off, bias, kick and core_power testbenches, the shared harness, and the measurements in measure/ |
+| benches/ | sp_on, sp_off, noise, wake, off, bias, kick, feed_loop and core_power testbenches, the shared harness, and the measurements in measure/ |
 | signoff/ | lna.toml and lna_core.toml, their locked limits, and the pending list |
 | model/ | lna.va, the Verilog-A model; fit.py, its fit; bench.py, the model bench; records.py, the compression and duty-cycle records; decks/, their testbenches |
 | design/ | stage-gain job, cascade model, network fit, node table, crossings and mismatch jobs, plots |
