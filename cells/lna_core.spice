@@ -51,13 +51,11 @@ xrb3  vb   b3   vss  rppd  w=0.5u  l=9.35u  b=0
 * ------------------------------------------------------------------------------
 * Collector feeds
 * ------------------------------------------------------------------------------
-* About 548 ohm, and with the 18 ohm feed resistor of each match cell 0.39 V
-* at 0.7 mA, so vbc is about +0.08 V at 1.2 V and 27 C.  That is 40 mV more
-* forward than first planned, which centres vbc in its window with mismatch
-* at slow_cold and fast_hot.  A PTAT reference makes this drop track the fall
-* of vbe with temperature.  Drawn 2 um wide, so each head takes eight cuts.
-* R_C2 is 4.2 um (about 580 ohm), because vbc2 spreads furthest to reverse
-* with mismatch at fast_hot and has room to spare at slow_cold.
+* The R_C tops share vcc, which lna_feed holds at vb, so vbc is the drop of
+* the stage current across R_C and the match cell's 18 ohm feed resistor,
+* about +0.07 V at tt, and no longer follows the supply.  57 ohm (rsil) keeps
+* every vbc within +0.04 V to +0.11 V over 200 mismatch samples at
+* slow_cold and fast_hot, and all three are equal.
 xrc1  vcc  vc1  vss  rsil  w=1u    l=7u     b=0
 xrc2  vcc  vc2  vss  rsil  w=1u    l=7u     b=0
 xrc3  vcc  vc3  vss  rsil  w=1u    l=7u     b=0
