@@ -323,14 +323,14 @@ and from the built GDS.
 
 .. image:: img/noise.png
 
-The supply current after the enable edge settles within 2 % by about 25 ns
-at every corner (wake transient of the model bench in the run named in
-section 5, extracted core).
+The supply current after the enable edge settles within 2 % by about 30 ns
+at tt, 35 ns at fast_hot and 45 ns at slow_cold, while the feed regulator
+brings vcc down from vdd (wake transient of ``make plots``, extracted core).
 
 .. image:: img/wake.png
 
-In the run named in section 5 the model follows the extracted core's S21
-within 0.015 dB from 130 to 150 GHz, and the picture shows the same from
+In the run named in section 9.1 the model follows the extracted core's S21
+within 0.02 dB from 130 to 150 GHz, and the picture shows the same from
 100 to 200 GHz.
 
 .. image:: img/model_s21.png
