@@ -80,8 +80,8 @@ and the source must then stop without harm.
 
 The core's ports lie on its top edge as TopMetal2 pads, 2 um wide with 2 um
 between them, in the order below from left to right. The gaps are those that
-``make gds`` prints from the drawn layout. The core is 96 um by 206 um
-(19800 um2, ``signoff run signoff/lna_core.toml`` in the run named in
+``make gds`` prints from the drawn layout. The core is 96 um by 218 um
+(20904 um2, ``signoff run signoff/lna_core.toml`` in the run named in
 section 5).
 
 .. list-table::

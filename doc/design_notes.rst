@@ -131,8 +131,11 @@ The R_C tops now join a vcc rail that a regulator, lna_feed, holds at vb.
 R_C is 57 ohm (rsil, 1 um by 7 um) in every stage, so with the 18 ohm feed
 resistor of the match cell vbc is the drop of the stage current across
 75 ohm, less the base current's drop across R_B, and no longer follows the
-supply. On the schematic the same 200 samples give means of +0.048 V at
-slow_cold and +0.065 V at fast_hot, with a sigma of 5.6 mV and 7.6 mV.
+supply. ``make mismatch`` (200 samples, extracted core) now gives means of
++0.060 V at slow_cold and +0.079 V at fast_hot, with a sigma of 6.7 mV and
+8.9 mV, so every stage holds the window at three sigma with more than
+0.19 V to spare. The regulator's own offset (about 3 mV sigma) is part of
+that spread.
 
 1.11 iref headroom with the specified reference
 -----------------------------------------------
@@ -142,9 +145,9 @@ The bench reference first delivered 550 uA at slow_cold against the pin's
 and the iref headroom at slow_cold fell from 0.152 V to 0.147 V on the
 extracted core, under the 0.15 V row. The series switch is now 1000 um by
 0.2 um (100 fingers), which gives back 3 mV, and the redrawn emitter paths
-(section 4.10) most of the rest: the row reads 0.151 V. The switch leaks
-twice as much with en low, 1.1 uA at fast_hot and 85 C with the regulator,
-against the 2 uA row. The headroom with mismatch is in
+(section 4.10) most of the rest: the row reads 0.151 V. The wider switch
+leaks more with en low, and the disabled current at fast_hot and 85 C is
+1.1 uA with the regulator, against the 2 uA row. The headroom with mismatch is in
 doc/attempts/iref_headroom.rst.
 
 1.12 Feed regulator first cuts
