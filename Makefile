@@ -11,6 +11,7 @@ PDK_ROOT ?= /opt/pdk
 KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 GDS      := build/gds/lna_core.gds
+DET_GDS  := build/gds/lna_det.gds
 OSDI     := build/model/lna.osdi
 
 .PHONY: gds extract model bench test signoff pytest stage-gain cascade match plots layout-png \
@@ -19,11 +20,15 @@ OSDI     := build/model/lna.osdi
 # ------------------------------------------------------------------------------
 # Layout
 # ------------------------------------------------------------------------------
-gds: $(GDS)
+gds: $(GDS) $(DET_GDS)
 
 $(GDS): layout/lna_core.py
 	@mkdir -p $(dir $@)
 	$(KLAYOUT) -r layout/lna_core.py -rd output=$@
+
+$(DET_GDS): layout/lna_det.py
+	@mkdir -p $(dir $@)
+	$(KLAYOUT) -r layout/lna_det.py -rd output=$@
 
 # ------------------------------------------------------------------------------
 # Model

@@ -16,8 +16,9 @@ lgrid  ngrid  vdd    200p
 * The master branch runs on its own supply, so only the mirror output is
 * counted in the macro's supply current.  That supply copies the macro's vdd
 * node, because a few millivolts of grid drop between the two sources move a
-* mirror in moderate inversion by several percent.  The output is 0.7 mA PTAT
-* (at 27 C).
+* mirror in moderate inversion by several percent.  The output is the given
+* current at 27 C, PTAT: 0.7 mA for the macro's iref, 50 uA for the pixel's
+* iref_det.
 * The master's drain is held at the pin voltage and its current is returned
 * to the gate, a diode connection in current, so both devices see the same
 * drain voltage.  A plain diode-connected master sat at its gate voltage and
@@ -30,9 +31,9 @@ lgrid  ngrid  vdd    200p
 * The master carries four times the output current, so its gm recharges the
 * shared gate quickly when the output enters saturation at the enable edge and
 * its channel charge kicks the gate.
-.subckt bench_iref iref vdd vss
+.subckt bench_iref iref vdd vss current=0.7m
 emaster  nsup    vss   vdd    vss   1
-bptat    ngate   vss   i = 4*0.7m*(temper+273.15)/300.15*(1 - exp(-max(v(ngate), 0)/0.05))
+bptat    ngate   vss   i = {4*current}*(temper+273.15)/300.15*(1 - exp(-max(v(ngate), 0)/0.05))
 bclamp   ngate   nsup  i = 1m*exp(min((v(ngate) - v(nsup))/0.025, 40))
 fmaster  vss     ngate vsense 1
 xmaster  ndrain  ngate nsup   nsup  sg13_lv_pmos  w=6400u l=1u  ng=640
