@@ -1,10 +1,9 @@
 # ==============================================================================
-# layout_png.py : picture of the drawn core for the datasheet
+# layout_png.py : picture of a drawn block for the datasheet
 # ==============================================================================
-# klayout -zz -r design/layout_png.py -rd gds=build/gds/lna_core.gds -rd png=OUT
+# klayout -zz -r design/layout_png.py -rd gds=build/gds/lna_core.gds -rd png=OUT [-rd size=480x1000]
 
 import os
-import sys
 
 import pya
 
@@ -22,8 +21,14 @@ LAYERS = {
 
 gds = globals().get("gds", "build/gds/lna_core.gds")
 png = globals().get("png", "doc/img/lna_core_layout.png")
+size = globals().get("size", "480x1000")
+# Errors are raised: klayout -zz ends sys.exit(message) silently with status 0.
 if not os.path.exists(gds):
-    sys.exit(f"layout_png.py: {gds} is missing; run make gds first")
+    raise RuntimeError(f"layout_png.py: {gds} is missing; run make gds first")
+try:
+    width, height = (int(side) for side in size.split("x"))
+except ValueError:
+    raise RuntimeError(f"layout_png.py: size {size} is not WIDTHxHEIGHT in pixels") from None
 
 view = pya.LayoutView()
 view.load_layout(gds, 0)
@@ -42,5 +47,5 @@ view.set_config("grid-visible", "false")
 view.set_config("text-visible", "true")
 view.max_hier()
 view.zoom_fit()
-view.save_image_with_options(png, 480, 1000, 0, 0, 0, pya.DBox(), False)
+view.save_image_with_options(png, width, height, 0, 0, 0, pya.DBox(), False)
 print(f"wrote {png} from {gds}")

@@ -11,26 +11,9 @@ import sys
 import numpy
 import pya
 
-PDK_ROOT   = os.environ.get("PDK_ROOT", "/opt/pdk")
-PRIMITIVES = f"{PDK_ROOT}/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds"
-
-# ------------------------------------------------------------------------------
-# Layers and rules
-# ------------------------------------------------------------------------------
-METALS = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0), 7: (134, 0)}
-VIAS   = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0), 6: (133, 0)}
-CONT   = (6, 0)
-GRID   = 0.005
-
-# level: cut size, cut space, wider space inside arrays of more than 3 by 3
-VIA_SIZE  = {1: 0.19, 2: 0.19, 3: 0.19, 4: 0.19, 5: 0.42, 6: 0.90}
-VIA_SPACE = {1: 0.22, 2: 0.22, 3: 0.22, 4: 0.22, 5: 0.42, 6: 1.06}
-VIA_WIDE  = {1: 0.29, 2: 0.29, 3: 0.29, 4: 0.29, 5: 0.42, 6: 1.06}
-
-# metal landing of each level in a stack, wide enough for arrays of cuts
-WIDE = {1: 1.73, 2: 1.73, 3: 1.73, 4: 1.73, 5: 1.46, 6: 2.10, 7: 2.00}
-# enclosure of a via level by the metal below and above it
-ENCLOSURE = {1: (0.05, 0.05), 2: (0.05, 0.05), 3: (0.05, 0.05), 4: (0.05, 0.05), 5: (0.10, 0.42), 6: (0.50, 0.50)}
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from drawing import (BASE_BAR, BASE_M2, BASE_PAD, COLL_BAR, COLL_M2, COLL_PAD, CUT_OHM, EMITTER, RING_OUT,  # noqa: E402
+                     SHEET_OHM, STACK_Z, VIA_SIZE, VIA_SPACE, Drawing, new_layout)
 
 # ------------------------------------------------------------------------------
 # Floorplan
@@ -66,18 +49,6 @@ HANDOVER = BAND2 + 3.2                  # vc feeds step down from TopMetal2 to T
 VC_STRIP = 3.0                          # half width of a vc strip below the ports
 PLANE_W  = 13.0                         # vss plane fingers, under the 30 um slit width
 
-# npn13G2 turned by 270 degrees: base bar left, collector bar right, emitter
-# in the middle on Metal2, substrate ring of Activ around it.
-BASE_BAR = (-1.26, -0.975, -1.02, 0.975)
-COLL_BAR = (1.01, -0.925, 1.25, 0.925)
-BASE_PAD = (-2.41, -0.975, -1.02, 0.975)    # Metal1 widened from the bar inside the ring
-COLL_PAD = (1.01, -0.925, 2.86, 0.925)
-BASE_M2  = (-2.41, -0.975, -1.33, 0.975)    # Metal2, 0.5 um off the emitter's Metal2
-COLL_M2  = (1.30, -0.925, 2.86, 0.925)
-EMITTER  = (-0.785, -0.925, 0.77, 0.925)    # the HBT's own Metal2 on the emitter
-RING_OUT = (-3.13, -3.15, 3.58, 3.15)
-RING_IN  = (-2.63, -2.65, 3.08, 2.65)
-
 # Straps: Metal2 from each pad over a link to a landing of Metal2 to Metal5,
 # TopMetal1 over the landing and under the TopMetal2 port.  Every strap metal
 # above Metal2 keeps 1 um or more off the emitter's.  x from the column
@@ -96,102 +67,13 @@ FARM = (-2.6, -11.8, 3.1, -7.875)
 
 LINE_PH_PER_UM = 0.4              # 60 ohm line of the match cells
 
-# Resistance of one cut (ohm) and of a square of metal (ohm), from the kit's
-# typical extraction stack (sg13g2_typ.itf)
-CUT_OHM   = {1: 9.0, 2: 9.0, 3: 9.0, 4: 9.0, 5: 2.2, 6: 1.1}
-SHEET_OHM = {1: 0.110, 2: 0.088, 5: 0.088, 6: 0.018, 7: 0.011}
-
-# Centre heights above Activ (um), from the kit's 2.5D stack (sg13g2_beol.lyd25)
-STACK_Z = {"Metal1": 1.25, "Metal2": 2.245, "Metal3": 3.275, "Metal5": 5.335, "TopMetal1": 7.43, "TopMetal2": 12.73}
-
 # ------------------------------------------------------------------------------
 # Drawing helpers
 # ------------------------------------------------------------------------------
-layout = pya.Layout()
-layout.technology_name = "sg13g2"
-layout.dbu = 0.001
-top = layout.create_cell("lna_core")
-
-
-def snap(value):
-    return round(value / GRID) * GRID
-
-
-def box(spec, x1, y1, x2, y2):
-    x1, y1, x2, y2 = snap(x1), snap(y1), snap(x2), snap(y2)
-    top.shapes(layout.layer(*spec)).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def metal(level, x1, y1, x2, y2):
-    box(METALS[level], x1, y1, x2, y2)
-
-
-def fit(length, size, space):
-    return max(1, int((length + space + 1e-6) // (size + space)))
-
-
-def vias(level, x1, y1, x2, y2):
-    """As many cuts of one level as fit in the box, centred."""
-    size, space = VIA_SIZE[level], VIA_SPACE[level]
-    columns, rows = fit(x2 - x1, size, space), fit(y2 - y1, size, space)
-    row_space = space
-    if columns > 3 and rows > 3:
-        # the wider space is needed in one direction only
-        row_space = VIA_WIDE[level]
-        rows = fit(y2 - y1, size, row_space)
-    x0 = snap((x1 + x2) / 2 - (columns * size + (columns - 1) * space) / 2)
-    y0 = snap((y1 + y2) / 2 - (rows * size + (rows - 1) * row_space) / 2)
-    for i in range(columns):
-        for j in range(rows):
-            x, y = x0 + i * (size + space), y0 + j * (size + row_space)
-            box(VIAS[level], x, y, x + size, y + size)
-    return columns * rows
-
-
-def stack(x, y, low, high):
-    """Via stack from metal low to metal high, each level filled with cuts."""
-    for level in range(low, high + 1):
-        half = WIDE[level] / 2
-        metal(level, x - half, y - half, x + half, y + half)
-    for level in range(low, high):
-        below, above = ENCLOSURE[level]
-        half = min(WIDE[level] / 2 - below, WIDE[level + 1] / 2 - above)
-        vias(level, x - half, y - half, x + half, y + half)
-
-
-def pad_stack(pad, low, high):
-    """A resistor head widened to a pad, with cuts from metal low to metal high."""
-    x1, y1, x2, y2 = pad
-    for level in range(low, high + 1):
-        metal(level, x1, y1, x2, y2)
-    for level in range(low, high):
-        below, above = ENCLOSURE[level]
-        inset = max(below, above)
-        vias(level, x1 + inset, y1 + inset, x2 - inset, y2 - inset)
-
-
-def label(level, name, x, y):
-    number = METALS[level][0]
-    top.shapes(layout.layer(number, 25)).insert(pya.DText(name, pya.DTrans(pya.DVector(x, y))))
-    box((number, 2), x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-
-
-def pcell(name, **params):
-    cell = layout.create_cell(name, "SG13_dev", params)
-    if cell is None:
-        sys.exit(f"lna_core.py: the kit's {name} PCell did not load; KLAYOUT_PATH must hold the kit's klayout folder")
-    return cell
-
-
-def place(cell, x, y, rotation=0):
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DCplxTrans(1.0, rotation, False, x, y)))
-
-
-def heads(cell, x, y, rotation=0):
-    """Metal1 heads of a placed resistor, in the cell's own order (bottom first)."""
-    turn = pya.DCplxTrans(1.0, rotation, False, x, y)
-    found = sorted((shape.dbox for shape in cell.shapes(layout.layer(8, 0)).each()), key=lambda b: b.bottom)
-    return [tuple(getattr(turn * b, side) for side in ("left", "bottom", "right", "top")) for b in found]
+layout, top = new_layout("lna_core")
+pen = Drawing(layout, top)
+metal, vias, stack, pad_stack, label = pen.metal, pen.vias, pen.stack, pen.pad_stack, pen.label
+pcell, place, heads = pen.pcell, pen.place, pen.heads
 
 
 def column_x(index):
@@ -201,10 +83,7 @@ def column_x(index):
 # ------------------------------------------------------------------------------
 # Kit cells
 # ------------------------------------------------------------------------------
-primitives = pya.Layout()
-primitives.read(PRIMITIVES)
-npn = layout.create_cell("npn13G2")
-npn.copy_tree(primitives.cell("npn13G2"))
+npn = pen.kit_cell("npn13G2")
 
 rb_cell  = pcell("rppd", w="0.5u", l="9.35u", b="0")
 re_cell  = pcell("rsil", w="2u", l="4.5u", b="0")
@@ -219,43 +98,6 @@ TM1_INSET_X, TM1_INSET = plate.left, plate.bottom
 # ------------------------------------------------------------------------------
 # Transistor column
 # ------------------------------------------------------------------------------
-def ring_tap(x, every_side):
-    """Contacts and Metal1 on the substrate ring.  An active HBT is tapped on
-    the bottom side only, which keeps vss off the pads and from under the
-    straps above it."""
-    ox1, oy1, ox2, oy2 = RING_OUT
-    ix1, iy1, ix2, iy2 = RING_IN
-    sides = [(ox1, oy1, ox2, iy1)]
-    if every_side:
-        sides += [(ox1, iy2, ox2, oy2), (ox1, iy1, ix1, iy2), (ix2, iy1, ox2, iy2)]
-    for x1, y1, x2, y2 in sides:
-        metal(1, x + x1, Y_Q + y1, x + x2, Y_Q + y2)
-        size, space = 0.16, 0.20
-        horizontal = x2 - x1 > y2 - y1
-        count = int(((x2 - x1 if horizontal else y2 - y1) - 0.3 + space) // (size + space))
-        for k in range(count):
-            offset = 0.15 + k * (size + space)
-            if horizontal:
-                cx, cy = x1 + offset, (y1 + y2) / 2 - size / 2
-            else:
-                cx, cy = (x1 + x2) / 2 - size / 2, y1 + offset
-            box(CONT, x + cx, Y_Q + cy, x + cx + size, Y_Q + cy + size)
-
-
-def bar_to_metal2(x, pad, strap):
-    """Metal1 pad widened from a device bar, its cuts and the Metal2 over it.
-
-    Returns the cut area and the number of cuts.
-    """
-    x1, y1, x2, y2 = pad
-    metal(1, x + x1, Y_Q + y1, x + x2, Y_Q + y2)
-    x1, y1, x2, y2 = strap
-    metal(2, x + x1, Y_Q + y1, x + x2, Y_Q + y2)
-    # the full 0.05 um enclosure on the long sides, the least on the others
-    area = (max(pad[0], strap[0]) + 0.01, Y_Q + y1 + 0.05, min(pad[2], strap[2]) - 0.01, Y_Q + y2 - 0.05)
-    return area, vias(1, x + area[0], area[1], x + area[2], area[3])
-
-
 def port_strap(x, link, land, top1, port_x):
     """From a pad's Metal2 over the link to the landing, up to TopMetal1 and
     under the TopMetal2 port.  Returns the cut area and count of each level
@@ -273,15 +115,6 @@ def port_strap(x, link, land, top1, port_x):
                 min(land[2] - 0.1, top1[2] - 0.42), min(land[3] - 0.1, top1[3] - 0.42))
     areas[6] = (port_x - 0.45, max(top1[1], PORT_LOW) + 0.5, port_x + 0.45, min(top1[3], 0.0) - 0.5)
     return {level: (area, vias(level, x + area[0], area[1], x + area[2], area[3])) for level, area in areas.items()}
-
-
-def draw_dummy(x):
-    # every terminal on vss through the ring
-    bar_to_metal2(x, BASE_PAD, BASE_M2)
-    bar_to_metal2(x, COLL_PAD, COLL_M2)
-    metal(2, x + BASE_M2[0], Y_Q + EMITTER[1], x + COLL_M2[2], Y_Q + EMITTER[3])
-    metal(2, x + COLL_M2[0], Y_Q - 0.2, x + RING_OUT[2], Y_Q + 0.2)
-    vias(1, x + RING_IN[2] + 0.05, Y_Q - 0.1, x + RING_OUT[2] - 0.05, Y_Q + 0.1)
 
 
 def e_port(x):
@@ -316,7 +149,7 @@ def emitter_farm(x):
 def draw_stage(x, role):
     """One stage or the replica; returns the cuts of the base and collector
     straps of a stage, level by level."""
-    cuts = {"b": {1: bar_to_metal2(x, BASE_PAD, BASE_M2)}, "c": {1: bar_to_metal2(x, COLL_PAD, COLL_M2)}}
+    cuts = {"b": {1: pen.bar_to_metal2(x, Y_Q, BASE_PAD, BASE_M2)}, "c": {1: pen.bar_to_metal2(x, Y_Q, COLL_PAD, COLL_M2)}}
     cuts["c"].update(port_strap(x, COLL_LINK, COLL_LAND, COLL_TM1, PORT_X["c"]))
 
     # R_B, top head on the base strap, foot on the vb rail
@@ -372,11 +205,11 @@ def rb_link(x, head):
 def draw_column(index, role):
     x = column_x(index)
     place(npn, x, Y_Q, 270)
-    ring_tap(x, role == "dummy")
+    pen.ring_tap(x, Y_Q, role == "dummy")
     # ring to the vss rail
     metal(1, x + 0.6, VSS_RAIL[0], x + 1.2, Y_Q + RING_OUT[1])
     if role == "dummy":
-        draw_dummy(x)
+        pen.dummy(x, Y_Q)
         return None
     return draw_stage(x, role)
 
