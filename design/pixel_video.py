@@ -1,0 +1,141 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# pixel_video.py : video record of the pixel at tt
+# ==============================================================================
+
+import argparse
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import crossings  # noqa: E402
+import mismatch  # noqa: E402
+from crossings import RunError  # noqa: E402
+
+ROOT    = crossings.ROOT
+CONFIG  = "design/pixel_video.toml"
+BENCH   = "pixel_video"
+CORNER  = "tt"
+RUN_DIR = ROOT / "build" / "pixel_video"
+RECORD  = ROOT / "doc" / "records" / "pixel_video.csv"
+COMMAND = "make pixel-video (design/pixel_video.py)"
+
+FREQUENCY_HZ    = 140e9
+STEPS_PER_CYCLE = 64
+CYCLES_PER_BIN  = 70
+FIGURES         = ("video_mv", "drift_mv", "resp_kv_w", "pav_w")
+
+# The record runs about 30 minutes on the extracted core and detector.
+TIMEOUT_S = 7200
+
+
+# ------------------------------------------------------------------------------
+# Run
+# ------------------------------------------------------------------------------
+
+def run(out, schematic, signoff=crossings.SIGNOFF, timeout=TIMEOUT_S):
+    """One signoff sim of the record deck, and its run folder."""
+    arguments = [CONFIG, BENCH, "--corner", CORNER, "--samples", "0"] + (["--schematic"] if schematic else [])
+    output = crossings.sim(arguments, out, signoff, timeout)
+    if "ngspice:" in output:
+        raise RunError(f"signoff sim failed: {output.strip().splitlines()[0]}")
+    return Path(out) / "spec" / BENCH / CORNER
+
+
+def netlists(out):
+    """How the core and the detector were simulated in the run under out."""
+    return {cell: crossings.cell_netlist(out, cell) for cell in ("lna_core", "lna_det")}
+
+
+# ------------------------------------------------------------------------------
+# Trace
+# ------------------------------------------------------------------------------
+
+def read_trace(path):
+    """Time, vid_d - vid_s in mV and vbd in V from the deck's wrdata file."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise RunError(f"{path}: {error.strerror}") from None
+    if not text.strip():
+        raise RunError(f"{path}: empty")
+    try:
+        data = np.loadtxt(text.splitlines(), ndmin=2)
+    except ValueError as error:
+        raise RunError(f"{path}: {error}") from None
+    if data.shape[1] != 4 or len(data) < 2:
+        raise RunError(f"{path}: {data.shape[1]} columns and {len(data)} lines, expected 4 columns")
+    if not np.all(np.isfinite(data)):
+        raise RunError(f"{path}: a value is not finite")
+    if not np.allclose(data[:, 0], data[:, 2], rtol=0, atol=1e-18):
+        raise RunError(f"{path}: the two time columns differ")
+    return data[:, 0], data[:, 1], data[:, 3]
+
+
+def decimate(time_s, video, vbd, step):
+    """Means over bins of CYCLES_PER_BIN cycles, on the deck's even grid."""
+    steps = np.diff(time_s)
+    if not np.allclose(steps, step, rtol=1e-3, atol=0):
+        raise RunError(f"the trace is not on an even grid of {step:g} s")
+    per_bin = CYCLES_PER_BIN * STEPS_PER_CYCLE
+    bins = (len(time_s) - 1) // per_bin
+    if bins < 1:
+        raise RunError(f"{len(time_s)} points, fewer than one bin of {per_bin}")
+    shape = (bins, per_bin)
+    span = slice(1, 1 + bins * per_bin)
+    return (time_s[span].reshape(shape).mean(axis=1), video[span].reshape(shape).mean(axis=1),
+            vbd[span].reshape(shape).mean(axis=1))
+
+
+# ------------------------------------------------------------------------------
+# Record
+# ------------------------------------------------------------------------------
+
+def write_record(path, header, rows):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "w") as stream:
+        stream.write("".join(f"# {line}\n" for line in header))
+        stream.write("time_ns,video_mv,vbd_v\n")
+        stream.writelines(f"{time_ns:.4f},{video:.6g},{vbd:.6g}\n" for time_ns, video, vbd in rows)
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description="Video record of the pixel at tt")
+    parser.add_argument("--schematic", action="store_true", help="simulate every cell from its schematic")
+    parser.add_argument("--out", type=Path, default=RUN_DIR)
+    parser.add_argument("--record", type=Path, default=RECORD)
+    options = parser.parse_args(arguments)
+
+    started = time.monotonic()
+    try:
+        folder = run(options.out, options.schematic)
+        figures = {name: mismatch.read_log_figure(folder / "run.log", name) for name in FIGURES}
+        kinds = netlists(options.out)
+        time_s, video, vbd = read_trace(folder / "pixel_video.txt")
+        binned = decimate(time_s, video, vbd, 1 / (STEPS_PER_CYCLE * FREQUENCY_HZ))
+    except RunError as error:
+        print(f"pixel_video: {error}", file=sys.stderr)
+        return 1
+    elapsed = time.monotonic() - started
+
+    header = [f"generated by {COMMAND}, signoff sim {CONFIG} {BENCH} --corner {CORNER}"
+              + (" --schematic" if options.schematic else ""),
+              f"lna_core {kinds['lna_core']}, lna_det {kinds['lna_det']}, run time {elapsed:.0f} s",
+              f"140 GHz at {10 * np.log10(figures['pav_w'] / 1e-3):.1f} dBm available, en rising at 10 ns, "
+              f"{STEPS_PER_CYCLE} steps a cycle, means over bins of {CYCLES_PER_BIN} cycles",
+              f"settled vid_d - vid_s {figures['video_mv']:.4g} mV (90 to 100 ns), "
+              f"{figures['resp_kv_w']:.4g} kV/W, drift from 80 to 90 ns {figures['drift_mv']:.3g} mV"]
+    write_record(options.record, header, zip(1e9 * binned[0], binned[1], binned[2]))
+
+    print(f"video_mv = {figures['video_mv']:.6g}")
+    print(f"resp_kv_w = {figures['resp_kv_w']:.6g}")
+    print(f"drift_mv = {figures['drift_mv']:.6g}")
+    print(f"{len(binned[0])} lines in {options.record.name}, {elapsed:.0f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
