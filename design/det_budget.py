@@ -6,11 +6,12 @@
 import argparse
 import math
 import re
-import subprocess
 import sys
-import tomllib
 from pathlib import Path
 from typing import NamedTuple
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import crossings  # noqa: E402
 
 ROOT    = Path(__file__).resolve().parents[1]
 CONFIG  = "design/det_budget.toml"
@@ -20,8 +21,7 @@ RUN_DIR = ROOT / "build" / "det_budget"
 COMMAND = "make det-budget (design/det_budget.py)"
 SIGNOFF = "signoff"
 
-CORNERS       = ("tt", "slow_cold", "fast_hot", "hbt_wcs_hot_low")
-INCLUDE_DEPTH = 8
+CORNERS = ("tt", "slow_cold", "fast_hot", "hbt_wcs_hot_low")
 
 FIGURES = ("i_s_dark_ua", "i_d_dark_ua", "r_l_ohm", "p_del_nw", "resp_del_kv_w",
            "noise_1m_nv", "noise_1k_nv", "nep_1m_pw", "nep_1k_pw",
@@ -49,23 +49,14 @@ class Corner(NamedTuple):
     hbt:     str
 
 
-def load_corners(path, depth=0):
+def load_corners(path):
     """Corners of a configuration and of every file that it includes."""
-    if depth > INCLUDE_DEPTH:
-        raise BudgetError(f"{path}: includes nest deeper than {INCLUDE_DEPTH}")
     try:
-        with open(ROOT / path, "rb") as stream:
-            data = tomllib.load(stream)
-    except OSError as error:
-        raise BudgetError(f"{path}: {error.strerror}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise BudgetError(f"{path}: {error}") from None
-
-    included = data.get("include", [])
+        entries = crossings.load_config(path)["corner"]
+    except crossings.RunError as error:
+        raise BudgetError(str(error)) from None
     corners = {}
-    for name in [included] if isinstance(included, str) else included:
-        corners.update(load_corners(name, depth + 1))
-    for entry in data.get("corner", []):
+    for entry in entries:
         try:
             corners[entry["name"]] = Corner(entry["name"], entry["process"], float(entry["vdd"]),
                                             float(entry["temp"]), entry["res"], entry["cap"], entry["hbt"])
@@ -106,16 +97,12 @@ def read_figures(path):
 
 
 def simulate(corners, run_dir, schematic=True, signoff=SIGNOFF):
-    command = [signoff, "sim", CONFIG, BENCH, "--corner", ",".join(corners), "-j", "2",
-               "--samples", "0", "--out", str(run_dir)]
-    if schematic:
-        command.append("--schematic")
+    arguments = [CONFIG, BENCH, "--corner", ",".join(corners), "-j", "2", "--samples", "0"]
+    arguments += ["--schematic"] if schematic else []
     try:
-        done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    except OSError as error:
-        raise BudgetError(f"cannot run {signoff}: {error.strerror}") from None
-    if done.returncode != 0:
-        raise BudgetError(f"{' '.join(command)} exited with {done.returncode}:\n{done.stdout}{done.stderr}")
+        crossings.sim(arguments, run_dir, (signoff,))
+    except crossings.RunError as error:
+        raise BudgetError(str(error)) from None
 
     # A corner that gave no figure has a log without them, so it fails here.
     return {corner: read_figures(Path(run_dir) / "spec" / BENCH / corner / "run.log") for corner in corners}

@@ -8,37 +8,15 @@ figures that the snippet prints are compared with answers worked by hand.
 """
 
 import math
-import os
-import re
-import subprocess
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests" / "cases"
-MEASURE = ROOT / "benches" / "measure"
+from casedeck import run_case as run
 
 PERIOD = 1 / 140e9
 RECORD = 210 * PERIOD
 SP_GRID = "sp lin 201 100e9 200e9"
-
-
-def run(case, tmp_path, **fill):
-    text = (CASES / case).read_text().replace("MEASURE_DIR", str(MEASURE))
-    for key, value in fill.items():
-        text = text.replace(key, str(value))
-    deck = tmp_path / case
-    deck.write_text(text)
-    # An empty start-up folder keeps a stray .spiceinit out of the run.
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(tmp_path))
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=120,
-                          env=environment)
-    log = done.stdout + done.stderr
-    if done.returncode or re.search(r"(?mi)^\s*error|failed!", log):
-        raise RuntimeError(f"ngspice failed on {case}:\n{log[-2000:]}")
-    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+)\s*=\s*([-+0-9.eE]+)", log)}
 
 
 # ------------------------------------------------------------------------------
