@@ -3,6 +3,7 @@
 # crossings.py : whole-amplifier figures at the corner crossings
 # ==============================================================================
 
+import argparse
 import csv
 import math
 import re
@@ -16,6 +17,7 @@ from typing import NamedTuple
 
 ROOT    = Path(__file__).resolve().parents[1]
 CONFIG  = "design/crossings.toml"
+PIXEL   = "design/crossings_pixel.toml"
 TABLE   = ROOT / "doc" / "crossings.csv"
 RUN_DIR = ROOT / "build" / "crossings"
 COMMAND = "make crossings (design/crossings.py)"
@@ -36,6 +38,15 @@ BENCHES = {
     "off":   ("idd_off_ua",),
     "feed_loop": ("phase_margin_deg",),
 }
+
+# The pixel's benches run on signoff/pixel.toml, so they take a configuration
+# of their own with the same crossings.
+PIXEL_BENCHES = {
+    "detect": ("resp_kv_w", "nep_1m_pw", "nep_1k_pw"),
+}
+FIGURES = BENCHES | PIXEL_BENCHES
+
+CELL_LABELS = {"lna_core": "core", "lna_det": "detector"}
 
 # The off bench runs at 85 C only, where the disabled-current row is set.
 # At -20 C it prints under 1 nA (0.86 nA at passives_fast), which signoff
@@ -214,39 +225,43 @@ def pick(values, rows, where):
 
 
 # ------------------------------------------------------------------------------
-# Core netlist
+# Drawn cells' netlists
 # ------------------------------------------------------------------------------
-# values.csv calls a run "schematic" while any cell of the bench is, so the
-# core's own netlist is read from the cells that the run simulated.
+# values.csv calls a run "schematic" while any cell of the bench is, so each
+# drawn cell's own netlist is read from the cells that the run simulated.
 
-def core_netlist(out):
-    """extracted or schematic: how lna_core was simulated in every run under out."""
+def cell_netlist(out, cell):
+    """extracted or schematic: how a cell was simulated in every run under out."""
     kinds = set()
     for path in sorted(Path(out).glob("spec/*/*/cells.spice")):
         text = path.read_text()
-        if not re.search(r"(?m)^\.subckt lna_core\b", text):
-            raise RunError(f"{path}: no lna_core in the simulated cells")
-        kinds.add("extracted" if re.search(r"(?m)^\* lna_core, extracted by Magic$", text) else "schematic")
+        if not re.search(rf"(?m)^\.subckt {cell}\b", text):
+            raise RunError(f"{path}: no {cell} in the simulated cells")
+        kinds.add("extracted" if re.search(rf"(?m)^\* {cell}, extracted by Magic$", text) else "schematic")
     if len(kinds) != 1:
-        raise RunError(f"{out}: the runs disagree on the core netlist or have none" if kinds
-                       else f"{out}: no cells.spice of any run")
+        raise RunError(f"{out}: the runs disagree on the {CELL_LABELS.get(cell, cell)} netlist or have none"
+                       if kinds else f"{out}: no cells.spice of any run")
     return kinds.pop()
+
+
+def core_netlist(out):
+    return cell_netlist(out, "lna_core")
 
 
 # ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
 
-def run_signoff(arguments, out, signoff=SIGNOFF, timeout=TIMEOUT_S):
-    """Run one signoff sim into out and return its values.csv.
+def sim(arguments, out, signoff=SIGNOFF, timeout=TIMEOUT_S):
+    """One signoff sim into a fresh folder out, its output kept in sim.log.
 
     Exit status 1 also stands for a missed row, so a run counts as failed
-    only by its status above 1 or by a figure missing from values.csv.
+    only by its status above 1.
     """
     out = Path(out)
     if out.exists():
         shutil.rmtree(out)
-    command = [*signoff, "sim", *arguments, "-j", str(CORES), "--out", str(out)]
+    command = [*signoff, "sim", *arguments, "--out", str(out)]
     try:
         done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=timeout)
     except FileNotFoundError:
@@ -255,13 +270,22 @@ def run_signoff(arguments, out, signoff=SIGNOFF, timeout=TIMEOUT_S):
         raise RunError(f"timed out after {timeout} s") from None
 
     out.mkdir(parents=True, exist_ok=True)
-    (out / "sim.log").write_text(" ".join(command) + "\n" + done.stdout + done.stderr)
+    output = done.stdout + done.stderr
+    (out / "sim.log").write_text(" ".join(command) + "\n" + output)
     if done.returncode not in (0, 1):
-        last = (done.stdout + done.stderr).strip().splitlines()[-1:] or ["no output"]
+        last = output.strip().splitlines()[-1:] or ["no output"]
         raise RunError(f"signoff exited with {done.returncode}: {last[0]}")
+    return output
+
+
+def run_signoff(arguments, out, signoff=SIGNOFF, timeout=TIMEOUT_S, cells=("lna_core",)):
+    """Run one signoff sim into out and return its values.csv, where a figure
+    missing from values.csv fails the run."""
+    out = Path(out)
+    sim([*arguments, "-j", str(CORES)], out, signoff, timeout)
     values = read_values(out / "spec" / "values.csv")
-    core = core_netlist(out)
-    return [value._replace(netlist=f"{value.netlist}, core {core}") for value in values]
+    drawn = ", ".join(f"{CELL_LABELS.get(cell, cell)} {cell_netlist(out, cell)}" for cell in cells)
+    return [value._replace(netlist=f"{value.netlist}, {drawn}") for value in values]
 
 
 # ------------------------------------------------------------------------------
@@ -286,7 +310,7 @@ def bench_lines(corner, bench, at, values, rows):
     """One line for each figure of a bench that ran, a failure where one is missing."""
     where = f"{corner['name']} {at_text(at)}"
     lines = []
-    for figure in BENCHES[bench]:
+    for figure in FIGURES[bench]:
         line = {**crossing_fields(corner), "bench": bench, "at": at_text(at), "figure": figure,
                 "bound": verdict_bound(figure)}
         try:
@@ -303,7 +327,7 @@ def bench_lines(corner, bench, at, values, rows):
 def failed_lines(corner, bench, at, reason):
     return [{**crossing_fields(corner), "bench": bench, "at": at_text(at), "figure": figure,
              "bound": verdict_bound(figure), "verdict": "failed", "note": reason}
-            for figure in BENCHES[bench]]
+            for figure in FIGURES[bench]]
 
 
 def write_table(path, lines, header, columns=COLUMNS):
@@ -319,25 +343,39 @@ def write_table(path, lines, header, columns=COLUMNS):
 # Main
 # ------------------------------------------------------------------------------
 
-def main(config=CONFIG, table=TABLE, run_dir=RUN_DIR, signoff=SIGNOFF):
+def main(config=CONFIG, table=TABLE, run_dir=RUN_DIR, signoff=SIGNOFF, pixel=PIXEL, only=None, benches=None,
+         schematic=False):
     started = time.monotonic()
     try:
         crossings = read_toml(config).get("corner", [])
-        rows = rows_by_figure(load_config(config)["spec"])
+        pixel_crossings = read_toml(pixel).get("corner", [])
+        jobs = {bench: (config, ("lna_core",)) for bench in BENCHES}
+        jobs |= {bench: (pixel, ("lna_core", "lna_det")) for bench in PIXEL_BENCHES}
+        rows = {name: rows_by_figure(load_config(name)["spec"]) for name in (config, pixel)}
     except RunError as error:
         raise SystemExit(str(error)) from None
     if not crossings:
         raise SystemExit(f"{config} has no [[corner]] entries")
+    if pixel_crossings != crossings:
+        raise SystemExit(f"{pixel} and {config} name different crossings")
+
+    unknown = sorted(set(only or []) - {corner["name"] for corner in crossings})
+    unknown += sorted(set(benches or []) - set(jobs))
+    if unknown:
+        raise SystemExit(f"no crossing or bench {', '.join(unknown)}")
+    crossings = [corner for corner in crossings if not only or corner["name"] in only]
+    jobs = {bench: job for bench, job in jobs.items() if not benches or bench in benches}
 
     lines = []
     for corner in crossings:
-        for bench in BENCHES:
+        for bench, (bench_config, cells) in jobs.items():
             at = {"temp": float(OFF_TEMP_C)} if bench == "off" else {}
-            arguments = [config, bench, "--corner", corner["name"], "--samples", "0"]
+            arguments = [bench_config, bench, "--corner", corner["name"], "--samples", "0"]
             arguments += ["--at", at_text(at)] if at else []
+            arguments += ["--schematic"] if schematic else []
             try:
-                values = run_signoff(arguments, Path(run_dir) / corner["name"] / bench, signoff)
-                found = bench_lines(corner, bench, at, values, rows)
+                values = run_signoff(arguments, Path(run_dir) / corner["name"] / bench, signoff, cells=cells)
+                found = bench_lines(corner, bench, at, values, rows[bench_config])
             except RunError as error:
                 found = failed_lines(corner, bench, at, str(error))
             lines += found
@@ -346,9 +384,12 @@ def main(config=CONFIG, table=TABLE, run_dir=RUN_DIR, signoff=SIGNOFF):
             print(f"{corner['name']} {bench}: " + ", ".join(f"{count} {word}" for word, count in words.items()),
                   flush=True)
 
-    header = [f"generated by {COMMAND} from {config}",
-              f"each run is signoff sim {config} BENCH --corner CROSSING --samples 0 -j {CORES}"
-              f" --out build/crossings/CROSSING/BENCH (off with --at temp={OFF_TEMP_C})"]
+    options = " --schematic" if schematic else ""
+    runs = Path(run_dir).relative_to(ROOT) if Path(run_dir).is_relative_to(ROOT) else Path(run_dir)
+    header = [f"generated by {COMMAND} from {config} and {pixel}",
+              f"each run is signoff sim CONFIG BENCH --corner CROSSING --samples 0 -j {CORES}{options}"
+              f" --out {runs}/CROSSING/BENCH (off with --at temp={OFF_TEMP_C})",
+              f"CONFIG is {pixel} for {', '.join(PIXEL_BENCHES)} and {config} for the others"]
     write_table(Path(table), lines, header)
 
     failed = [line for line in lines if line["verdict"] == "failed"]
@@ -362,5 +403,17 @@ def main(config=CONFIG, table=TABLE, run_dir=RUN_DIR, signoff=SIGNOFF):
     return 1 if failed else 0
 
 
+def arguments_main(arguments=None):
+    parser = argparse.ArgumentParser(description="Macro and pixel figures at the corner crossings")
+    parser.add_argument("--crossing", action="append", help="run this crossing only (repeatable)")
+    parser.add_argument("--bench", action="append", help="run this bench only (repeatable)")
+    parser.add_argument("--schematic", action="store_true", help="simulate every cell from its schematic")
+    parser.add_argument("--table", type=Path, default=TABLE)
+    parser.add_argument("--run-dir", type=Path, default=RUN_DIR)
+    options = parser.parse_args(arguments)
+    return main(table=options.table, run_dir=options.run_dir, only=options.crossing, benches=options.bench,
+                schematic=options.schematic)
+
+
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(arguments_main())
