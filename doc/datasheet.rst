@@ -21,6 +21,8 @@ The core (four HBTs, their bias resistors and every capacitor) is drawn by
 layout/lna_core.py and extracted. The matching networks lie outside the
 drawn core and are modelled as lumped lines and inductors with a Q of 15.
 A Verilog-A model (model/lna.va) is fitted to the transistors at each corner.
+The imager's pixel, the macro followed by a drawn square-law detector, is
+described in section 10.
 
 2. Block diagram
 ================
@@ -436,7 +438,7 @@ section 5.
 
 Every base-collector voltage holds the -0.15 V to +0.3 V window at three
 sigma with more than 0.19 V to spare. The iref headroom at three sigma is
-0.136 V against 0.15 V, listed in section 10. The power's mean over the
+0.136 V against 0.15 V, listed in section 11. The power's mean over the
 samples is 3.48 mW against 3.41 mW nominal, and the nominal plus two sigma
 is 3.94 mW. One of the 20 samples draws 4.02 mW, just above the 4 mW that
 the specification sets for the nominal part.
@@ -444,7 +446,7 @@ the specification sets for the nominal part.
 The crossings run (``make crossings``, extracted core, doc/crossings.csv)
 runs every bench at the six crossings below. The S21 band row misses 12 dB
 at four of them, as it does at slow_cold and tt, and is listed in section
-10. Every other bounded figure (S11, noise figure, mu, wake, disabled
+11. Every other bounded figure (S11, noise figure, mu, wake, disabled
 current, iref headroom, reference current, base-collector window, feed
 regulator phase margin, kick) holds at every crossing.
 
@@ -773,15 +775,340 @@ is slowest. The disabled macro would pass about
 out (section 8.3). The disabled supply current is the tail of the model's
 lag; the transistors' own disabled current is in section 5.
 
-10. Rows not met
+10. Pixel
+=========
+
+The imager's pixel is the macro followed by a square-law detector, lna_det,
+which shares the macro's bias and power-down scheme. The detector is drawn
+by layout/lna_det.py and extracted, and pixel_top connects lna_top, a
+second lna_switch and lna_det. The macro and its rows are unchanged.
+
+The signal detector Q_S is one npn13G2 unit whose base is the detector
+input, terminated by R_T to the bias node vbd, which C_BD holds at RF
+ground. A replica Q_RD, diode-connected through a copy of R_T, carries
+iref_det and sets vbd, so Q_S and the dark detector Q_D each run at the
+replica's current. Every emitter goes straight to vss, because degeneration
+at video frequencies would divide the rectified current. Each collector is
+loaded by R_L from vdd and by C_L to vss, which shorts the carrier. The
+video output is vid_d - vid_s, so the dark detector takes out the common
+bias, supply and temperature drift. The second lna_switch opens iref_det and
+pulls vbd low when en is low, as the first does for the macro's vb.
+
+::
+
+ rfin - lna_top - rfout -+- R_T (112 ohm) -+
+                         |                 vbd -- C_BD to vss
+                         Q_S (signal)      |
+                                           +-- Q_RD (replica, diode-connected through an R_T copy)
+ iref_det - lna_switch (second copy) ------+
+                         Q_D (dark) - R_T copy - vbd
+ vdd - R_L - vid_s (C_L to vss) = collector of Q_S
+ vdd - R_L - vid_d (C_L to vss) = collector of Q_D
+
+10.1 Pins and parts
+-------------------
+
+The pixel has the pins below. Each video output is loaded by the readout's
+0.2 pF sampling capacitor in every bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Type
+     - Function
+   * - rfin, vdd, vss, iref, en
+     - as the macro
+     - section 3
+   * - iref_det
+     - bias input
+     - 50 uA at 27 C, proportional to absolute temperature, sourced into the pin; 0.256 V of headroom at slow_cold
+   * - vid_s, vid_d
+     - video outputs
+     - collectors of Q_S and Q_D, read as vid_d - vid_s
+
+The detector's parts are the kit's, sized as below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Device
+     - Value
+     - Reason
+   * - Q_S, Q_D, Q_RD, two dummies
+     - npn13G2, Nx = 1
+     - 50 uA each at 27 C
+     - the replica's current, 1:1
+   * - R_T and two copies
+     - rsil, 1 um by 15 um
+     - 112 ohm
+     - with the base beside it the input reads close to 100 ohm at 140 GHz
+   * - R_L, two
+     - rppd, 2 um by 77 um
+     - 10 kohm
+     - responsivity up to the slow_cold headroom; the width keeps flicker noise under the 1 kHz floor
+   * - C_L, two
+     - cap_cmim, 18 um square
+     - 0.49 pF
+     - carrier short, 7 ns video time constant with the readout's 0.2 pF
+   * - C_BD
+     - cap_cmim, 18 um square
+     - 0.49 pF
+     - 2.3 ohm at 140 GHz, settles within 41 ns of the enable edge
+
+10.2 Characteristics
+--------------------
+
+The table below gives the figures of ``signoff run signoff/pixel.toml``
+(every row met) and ``signoff run signoff/lna_det.toml`` (SIGNOFF PASS) in
+the run named in section 12. The rows are the project's own, because the
+specification names the pixel as later work. Every figure comes from the
+extracted core and the extracted detector, with the switches, the feed
+regulator, the match networks and the bench circuits as schematics. The
+detector's input reflection comes from lna_det alone. The source drives
+rfin from 50 ohm, and the responsivity and NEP are referred to the power
+available at rfin.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Detector input reflection against 100 ohm with 10 fF, greatest from 130 to 150 GHz
+     - at most -10 dB
+     - -20.1 dB
+     - -21.5 dB
+     - -18.0 dB
+   * - Responsivity at 140 GHz, to vid_d - vid_s
+     - at least 100 kV/W
+     - 476 kV/W
+     - 237 kV/W
+     - 922 kV/W
+   * - NEP at 1 MHz
+     - at most 0.6 pW/rtHz
+     - 0.163 pW/rtHz
+     - 0.335 pW/rtHz
+     - 0.083 pW/rtHz
+   * - NEP at 1 kHz
+     - reported
+     - 0.171 pW/rtHz
+     - 0.350 pW/rtHz
+     - 0.087 pW/rtHz
+   * - Each video output against its settled drop, 100 ns after the enable edge
+     - at most 2 %
+     - 0.006 %
+     - 0.043 %
+     - 0.003 %
+   * - Supply current, disabled, at 85 C
+     - at most 2 uA
+     - 0.45 uA
+     - 0.10 uA
+     - 1.83 uA
+   * - Bench iref_det against 50 uA x T / 300.15 K
+     - within 1 %
+     - 0.001 %
+     - -0.000 %
+     - 0.060 %
+   * - Signal detector current against the bench iref_det (lna_det alone)
+     - within 2 %
+     - -0.55 %
+     - -0.93 %
+     - -0.10 %
+   * - Macro transducer gain at 140 GHz into the extracted detector
+     - reported
+     - 12.49 dB
+     - 9.06 dB
+     - 15.99 dB
+   * - Noise bandwidth of that gain, 1 to 300 GHz
+     - reported
+     - 40.5 GHz
+     - 43.5 GHz
+     - 37.1 GHz
+   * - Pixel power, settled, both references counted
+     - reported at tt
+     - 3.59 mW
+     -
+     -
+   * - Offset vid_d - vid_s, sigma of 20 samples
+     - reported at tt
+     - 78.9 mV
+     -
+     -
+
+The responsivity is read from the mean collector currents of Q_S and Q_D
+over the last 100 cycles of two 1.5 ns records, dark and lit at -45 dBm
+available, times the extracted R_L (10.0, 10.9 and 9.1 kohm). The transient
+starts from the enabled operating point, and the detector currents drift by
+under 1e-5 % over the dark record at every corner. At tt the lit record
+raises Q_S's current by 1.506 uA and Q_D's by 0.002 uA. The full video
+record of ``make pixel-video`` (doc/records/pixel_video.csv, tt, en rising
+with the source on) settles at 14.93 mV, or 472 kV/W, within 1 % of the
+bench.
+
+The offset is the mismatch of Q_S against Q_D, whose emitters carry no
+degeneration, through 10 kohm; its nominal value is -0.04 mV. At 16 % of
+the 0.5 V drop across R_L it is large against the signal, so the readout
+must take out a dark frame. The disabled current at fast_hot has 0.17 uA of
+margin: the second lna_switch leaks 0.71 uA of it through iref_det, because
+its series device is the macro's 1000 um switch (design notes, section
+7.12).
+
+10.3 Noise budget
+-----------------
+
+The differential video noise is 77.6, 79.3 and 76.1 nV per root hertz at
+1 MHz (tt, slow_cold, fast_hot), and 81.4, 82.9 and 80.3 nV at 1 kHz, from
+.noise on vid_d - vid_s in the same run. Worked by hand at tt, the collector
+shot noise of the two detectors (2 q I_C R_L^2 each) is 57 nV per root hertz,
+about half of the noise power, and the thermal noise of the two R_L about
+5 %. The thermal noise of R_T and of the units' base and emitter resistances
+makes the rest. The 1 kHz figure lies within 5 % of the 1 MHz one, so the
+flicker noise of the units and of the 2 um rppd loads is small there. The table
+below gives the detector alone, on its schematic, with its response per watt
+delivered to its input (``make det-budget``, doc/det_budget.csv).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Detector current
+     - Response per watt delivered
+     - Detector NEP at 1 MHz
+     - Collector below base
+   * - tt
+     - 49.7 uA
+     - 25.1 kV/W
+     - 3.08 pW/rtHz
+     - 0.067 V
+   * - slow_cold
+     - 41.8 uA
+     - 27.2 kV/W
+     - 2.91 pW/rtHz
+     - 0.197 V
+   * - fast_hot
+     - 59.6 uA
+     - 22.0 kV/W
+     - 3.46 pW/rtHz
+     - -0.072 V
+   * - slow HBTs, 85 C, 1.08 V
+     - 58.8 uA
+     - 19.3 kV/W
+     - 4.56 pW/rtHz
+     - 0.237 V
+
+The pixel's NEP is the detector's own divided by the macro's gain into it,
+so the macro's gain sets the pixel's sensitivity more than the detector
+does.
+
+10.4 Temperature resolution
+---------------------------
+
+The temperature resolution for 3.125 ms of integration is estimated from
+the figures of the same run (``make resolution``, doc/resolution.csv). The
+macro term is T_sys / sqrt(B_n tau), with T_sys = 290 K (F - 1) + 290 K for
+a 290 K scene, F the noise figure of the cascade and B_n the noise bandwidth
+of |S21|^2. The detector term is NEP / (k B_n G sqrt(2 tau)), with the
+detector's own NEP and G the cascade's power gain into the detector. Two
+and three macros in cascade are taken as G^2 and G^3, as if each macro drove
+the next as it drives the detector. These are estimates from .noise and the
+S-parameters, because ngspice has no periodic noise analysis.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Macros in cascade
+     - tt
+     - slow_cold
+     - fast_hot
+   * - One
+     - 3.69 K
+     - 7.06 K
+     - 2.04 K
+   * - Two
+     - 0.32 K
+     - 1.20 K
+     - 0.16 K
+   * - Three
+     - 0.16 K
+     - 0.25 K
+     - 0.15 K
+
+With one macro the detector term dominates (3.69 K at tt against 0.13 K for
+the macro). With three, the macro's own noise sets the resolution.
+
+10.5 Layout
+-----------
+
+Q_S, Q_RD and Q_D lie in one row with a dummy at each end and the replica
+between the detectors, in one orientation. The R_T trio lies under Q_S with
+C_BD right under its feet, the C_L pair under C_BD, and the two R_L side by
+side between the video lines. The input is a TopMetal2 line at the block's
+left edge over the narrowest stack that the rules allow. ``make gds`` prints
+9.11 um from the input edge to Q_S's base and 2.43 fF of input wiring
+estimated from the drawn shapes; the extraction gives 3.17 fF. The detector
+is 3297 um2, passes the kit's DRC with no error and matches its schematic
+in LVS.
+
+.. image:: img/lna_det_layout.png
+
+10.6 Crossings
+--------------
+
+``make crossings`` also runs the detect bench at the six crossings of
+section 7 (doc/crossings.csv, extracted core and detector), and records its
+figures as measured. The table below gives them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Responsivity
+     - NEP at 1 MHz
+     - NEP at 1 kHz
+   * - ss, 1.32 V, -20 C
+     - 240 kV/W
+     - 0.332 pW/rtHz
+     - 0.347 pW/rtHz
+   * - ff, 1.08 V, 85 C
+     - 910 kV/W
+     - 0.083 pW/rtHz
+     - 0.088 pW/rtHz
+   * - slow HBTs, 1.08 V, 85 C
+     - 68 kV/W
+     - 1.29 pW/rtHz
+     - 1.42 pW/rtHz
+   * - slow HBTs, 1.32 V, 85 C
+     - 70 kV/W
+     - 1.26 pW/rtHz
+     - 1.39 pW/rtHz
+   * - slow passives, ff, 1.32 V, 85 C
+     - 1345 kV/W
+     - 0.071 pW/rtHz
+     - 0.075 pW/rtHz
+   * - fast passives, ss, 1.08 V, -20 C
+     - 155 kV/W
+     - 0.413 pW/rtHz
+     - 0.431 pW/rtHz
+
+With slow HBTs at 85 C both pixel rows are missed and listed in section 11.
+The macro's S21 falls to 5.3 dB there, and the detector, whose collector
+already sits 0.24 V below its base at 1.08 V, gives about 20 kV/W per watt
+delivered, so a larger R_L cannot make up the macro's gain.
+
+11. Rows not met
 ================
 
 The rows and rules below are not met. Each stands in signoff/pending with
-its best figure, and its analysis and attempts are recorded. gain_typ and
+its best figure and its analysis, and the attempts on the macro's rows are
+recorded in doc/attempts/. gain_typ and
 s21_band are locked as out of reach, and signoff prints them as unmet and
-recorded so. The figures are transistor figures on the extracted core, from
-the run named in section 5, from ``make mismatch`` and from ``make
-crossings``.
+recorded so. The figures are transistor figures on the extracted core (and
+the extracted detector for the pixel's rows), from the run named in section
+5, from ``make mismatch`` and from ``make crossings``.
 
 .. list-table::
    :header-rows: 1
@@ -806,12 +1133,20 @@ crossings``.
      - at least 12 dB
      - 3.75 dB with slow HBTs at 85 C and 1.08 V; missed at four of six crossings
      - The stages' own gain, as for s21_band (doc/attempts/gain.rst, section 4).
+   * - Pixel responsivity at the crossings (own row)
+     - at least 100 kV/W
+     - 68 kV/W with slow HBTs at 85 C and 1.08 V; missed at two of six crossings
+     - The macro's S21 falls to 5.3 dB there, and the detector is at its headroom (section 10.6).
+   * - Pixel NEP at 1 MHz at the crossings (own row)
+     - at most 0.6 pW/rtHz
+     - 1.29 pW/rtHz with slow HBTs at 85 C and 1.08 V; missed at two of six crossings
+     - As for the responsivity.
 
 The noise figure with slow HBTs at 85 C and 1.08 V, listed before the
 regulated collector feed at 10.22 dB, now reads 9.76 dB and is met
 (doc/attempts/crossing_noise.rst).
 
-11. Verification
+12. Verification
 ================
 
 CI runs ``make test``: ``make gds`` and ``make model``, then ``signoff run``
@@ -819,7 +1154,11 @@ on signoff/lna.toml (kind models, every bench, the feed regulator's loop
 bench and the model bench at the three corners, a 20-sample mismatch run of
 the stage currents) and on
 signoff/lna_core.toml (kind analog: DRC, LVS, extraction and the core's power
-bench), then the project's own tests. Each configuration plants faults that
+bench), on signoff/pixel.toml (kind models: the pixel's benches at the three
+corners, with the core and the detector extracted, and a 20-sample mismatch
+run of the video offset) and on signoff/lna_det.toml (kind analog: DRC, LVS,
+extraction and the detector's current bench), then ``make resolution`` and
+the project's own tests. Each configuration plants faults that
 its checks must catch, as listed below.
 
 .. list-table::
@@ -843,3 +1182,6 @@ its checks must catch, as listed below.
    * - rb_head_cut_missing
      - no cut under each R_B head in the layout script
      - lvs
+   * - rt_length_slip
+     - R_T and its copies drawn 1 um long in layout/lna_det.py, redrawn by make -B build/gds/lna_det.gds; det_s11 reads -4.8 dB at every corner on a patched copy
+     - det_s11_band (signoff/pixel.toml)

@@ -704,3 +704,147 @@ and 0.17 dB less at 100 mV, so the model's input 1 dB point at tt lay 1.1 dB
 below the transistors'. The 1 dB point of every corner lies between the
 30 mV and 60 mV levels, so the limiter is fitted on those two, and the
 100 mV level is no longer run.
+
+7. Pixel
+========
+
+The notes below were met while the detector was budgeted, sized, drawn and
+put behind the macro. Unless a note names another run, the figures come
+from ``signoff sim signoff/pixel.toml BENCH --corner CORNER`` on the
+extracted core and the extracted detector, or from ``make det-budget``
+(doc/det_budget.csv) on the detector's schematic alone.
+
+7.1 Detector budget
+-------------------
+
+The detector was budgeted from its own kit runs before it was drawn: a
+transient with a fixed -35 dBm available from 100 ohm into the detector
+alone, and .noise on vid_d - vid_s, at tt, slow_cold, fast_hot and the
+slow-HBT hot crossing (``make det-budget``). Per watt delivered to its
+input, the schematic detector gives 25.1, 27.2, 22.0 and 19.3 kV/W there,
+and its own NEP is 3.1, 2.9, 3.5 and 4.6 pW per root hertz. Over an R_L
+sweep from 8.5 to 15.7 kohm the detector's own NEP stayed at 2.99 pW per
+root hertz at slow_cold, because the shot noise and the base-side thermal
+noise scale with R_L as the signal does. R_L therefore sets only the
+responsivity, and it was sized up to the slow_cold headroom: at 10 kohm each
+collector sits 0.197 V below its base at slow_cold (0.237 V at the slow-HBT
+crossing). Above about 15 kohm the slow-HBT crossing loses 17 % of its
+efficiency to saturation.
+
+7.2 Load resistor flicker noise
+-------------------------------
+
+With 0.5 um wide rppd loads the 1 kHz noise read 94 nV per root hertz
+against 60 nV at 1 MHz, because the kit's rppd model carries flicker noise
+that falls with area. The loads are now 2 um wide at the same resistance,
+and the 1 kHz noise lies within 5 % of the 1 MHz figure. The same run showed
+that the poly resistors make thermal noise in .noise.
+
+7.3 Termination read low
+------------------------
+
+R_T of 100 ohm read 88 ohm at 140 GHz, because the base of Q_S sits in
+parallel with it. At 112 ohm (rsil, 1 um by 15 um) the schematic input reads
+99 ohm, the detector's NEP falls 11 % and its responsivity rises 13 %. The
+extraction then adds 13 ohm between the input port and R_T (the input via
+stack and R_T's contacts) and 6.6 ohm from R_T's foot to vbd, so the drawn
+input reads 105.7 ohm and 8.1 fF at tt (det_s11), still -20.1 dB against
+100 ohm with 10 fF.
+
+7.4 Slow bias after enable
+--------------------------
+
+With C_BD at 1 pF and the second switch's drain capacitance, vbd took 55 ns
+to settle at slow_cold and left each video output 0.21 % off 100 ns after
+the enable edge. C_BD is now 0.49 pF (2.3 ohm at 140 GHz), and the video
+bench reads 0.043 % there.
+
+7.5 Responsivity read on the core's schematic
+---------------------------------------------
+
+``signoff sim --schematic`` swaps in the core's schematic as well as the
+detector's, which detunes the networks fitted on the extracted core: the
+first sizes read 144 kV/W at tt there against 305 kV/W with the core
+extracted. Until the detector was drawn, its schematic was simulated behind
+the extracted core with 5 fF added on its input in a scratch configuration.
+
+7.6 Operating point at the slow-HBT crossing
+--------------------------------------------
+
+On the extracted pixel with slow HBTs at 85 C and 1.08 V, gmin stepping,
+source stepping and the transient operating point all failed. The detect
+bench now sets reltol to 1e-4, which converges there. Each run prints the
+drift of the detector currents over its dark record, and a drift over
+0.1 % voids the figure, so an operating point that silently became a
+transient one cannot pass. The drift reads 3e-5 % or less at every corner.
+
+7.7 Transient steps for the responsivity
+----------------------------------------
+
+At the default reltol, 64 steps a cycle read 479 kV/W at tt against 475 kV/W
+converged. detect now runs 128 steps a cycle at reltol 1e-4, and 256 steps
+move its figure by 0.15 %. In the video record, Gear integration at 16
+steps a cycle damped the 140 GHz carrier in the networks and halved the
+rectified current (228 against 476 kV/W). With the trapezoidal rule the
+detector current rose by 1.388, 1.471, 1.492 and 1.505 uA at 16, 32, 64 and
+128 steps a cycle, so the record runs trapezoidal at 64 steps, within 1 %.
+
+7.8 Delivered power in the budget
+---------------------------------
+
+The budget first read the power delivered to the detector behind the bench's
+DC block, and it read 3 to 6 % low: the block's recharge current after the
+source starts, times the 0.77 V base bias, was counted as power. Read ahead
+of the block it gives 296.3 nW against 296.2 nW from the S-parameters.
+
+7.9 ngspice in the pixel decks
+------------------------------
+
+Several ngspice habits met in the pixel decks are worked around:
+
+- db() of an exact zero makes no vector, so the power-wave snippet floors
+  the reflection at -240 dB.
+- The .sp analysis needs two ports, so det_s11 ends its second port in a
+  lone matched load.
+- .save lines hide onoise_spectrum from the noise plot unless the deck also
+  saves it.
+- A vector printed from another plot is named like const.tran1.x, which
+  signoff does not read, so detect carries the responsivity into its noise
+  plots in a shell variable.
+- In a .control let, ">" redirects the output to a file, so the noise
+  bandwidth snippet compares with gt, lt, ge and le.
+- A vector named n is read as the nano suffix.
+
+7.10 Detector drawing
+---------------------
+
+The first floor plan put C_BD 27 um below the R_T feet and labelled vbd on a
+far TopMetal2 pad. The extraction then put 25 ohm between R_T and C_BD,
+which would also add inductance at 140 GHz. C_BD now lies right under the
+R_T feet, joined by a field of cuts from Metal2 to Metal5, and vbd is
+labelled on Metal2 at the feet, which leaves 6.6 ohm, mostly R_T's own
+contacts. DRC found TopMetal1 spacing (TM1.b) where port stacks sat 1.2 um
+above a MIM, because the PCell's plate lies 0.18 um inside its MIM; the
+stacks now clear the MIMs. A vss TopMetal2 pad 2.7 um from the input line
+coupled 0.4 fF to the input, and R_T's copies 0.4 um from R_T coupled
+0.35 fF to the replica base. The vss stack was moved 8 um away and the R_T
+bodies set 1 um apart, which took the extracted input wiring from 3.60 fF to
+3.17 fF. The first extraction named Q_D and Q_RD X10 and X11, which broke
+every probe of their currents, so the script keeps the schematic's names.
+
+7.11 A layout script that failed silently
+-----------------------------------------
+
+Under ``klayout -zz``, sys.exit with a message ends with status 0, so make
+went on with a missing or stale GDS. The drawing helpers (layout/drawing.py)
+and design/layout_png.py now raise an error, which exits with status 1.
+
+7.12 Disabled current of the second switch
+------------------------------------------
+
+The pixel draws 1.83 uA with en low at fast_hot and 85 C against its 2 uA
+row. The second lna_switch leaks 0.71 uA of it through iref_det (schematic
+switch), because its series device is the macro's 1000 um switch, sized for
+0.7 mA of iref and not for the detector's 50 uA. The rest is the macro's
+own 1.10 uA. The switch is used as it is, and the margin of 0.17 uA is
+stated in the datasheet.

@@ -19,7 +19,8 @@ by reading and by runs on scratch copies (section 7). The design as built
 was reviewed again on its bias, compression records and gain (section 8),
 and the regulated collector feed that followed was reviewed before it was
 adopted, by a reader who got only the specification and the changed plan
-(section 9). Each fault below
+(section 9). The plan for the pixel was reviewed with the bias repair
+(section 10). Each fault below
 keeps its failing case, its severity, the fix taken (or the reason for
 none) and the bench, row or run that covers it. A row named in the last
 column is a row of the sign-off configuration; "pending" means the part is
@@ -462,7 +463,60 @@ the faults found.
      - The loop is broken inside the whole macro (lna_top_open brings out the sense input) and the least margin over every unity crossing to 300 GHz is taken
      - row feed_phase_margin
 
-10. Runs made for the reviews
+10. Review of the plan for the pixel
+====================================
+
+The plan for the pixel (the macro followed by a drawn square-law detector
+that shares its bias and power-down scheme) was reviewed with the bias
+repair by one reader, who read the changed plan against the specification
+with hand calculations and short runs of the kit's models.
+The table below lists the faults that concern the pixel and the bench
+reference that feeds it, with the fix taken and the row or run that covers
+each. The runs named are ``signoff run signoff/pixel.toml`` and ``signoff
+run signoff/lna_det.toml``, on the extracted core and detector.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 28 7 22 16
+
+   * - No.
+     - Fault
+     - Failing case
+     - Sev.
+     - Fix
+     - Covered by
+   * - I1
+     - The detector budget used the low-frequency square law
+     - A 3 ns transient at tt across an ideal 100 ohm gave 0.909 uA of rectified current where the formula gave 1.296 uA, because rbx, rbi, rbp and re are not small against R_T and 1/gm; the planned NEP row failed at slow_cold and by three to five times at the slow-HBT hot crossing
+     - high
+     - The detector was budgeted from its own kit runs at tt, slow_cold, fast_hot and the slow-HBT hot crossing before it was drawn, and R_L was raised to 10 kohm for margin; the pixel reads at least 237 kV/W and at most 0.34 pW per root hertz at the three corners, and the slow-HBT hot crossing is recorded (68 kV/W, 1.29 pW per root hertz) and listed in signoff/pending
+     - make det-budget (doc/det_budget.csv); rows responsivity and nep_1m at every corner; make crossings
+   * - I2
+     - The input-reflection bench measured against 100 ohm, not the load its row names
+     - An exact 100 ohm with 10 fF reads -7.9 dB at 140 GHz against a plain 100 ohm port and would fail a -10 dB row
+     - high
+     - det_s11 turns S11 into the input impedance and judges it against 100 ohm in parallel with 10 fF with power waves (benches/measure/pwave.spice, tested on exact loads); pixel_sp gives the macro's transducer gain into the extracted detector input
+     - row det_s11_band at every corner; tests/test_pixel_measures.py; row macro_gain_into_detector
+   * - I3
+     - The bench reference still could not deliver the specified current
+     - The harness mirror held at 0.93 V at slow_cold gave 549.8 uA against 590.4 uA, because its master sat at its gate voltage
+     - high
+     - The bench master's drain is held at the pin voltage (G5), and the same bench reference, given its current, feeds iref_det; det_bias prints iref_det_ua and its error against 50 uA x T / 300.15 K
+     - rows iref_delivered (signoff/lna.toml) and iref_det_delivered at every corner
+   * - I4
+     - A schematic fault in lna_det would reach no pixel row
+     - pixel.toml simulates the extracted detector, so a patch to cells/lna_det.spice changes no figure
+     - medium
+     - The fault rt_length_slip patches layout/lna_det.py (R_T drawn 1 um long) with make -B build/gds/lna_det.gds as its build key; on a patched copy det_s11 reads -4.8 dB at every corner
+     - faults check of signoff/pixel.toml (spec:det_s11_band)
+   * - I5
+     - The planned responsivity transient would take most of the CI time
+     - A 44 ns record at 2.6 s per ns takes 114 s a run, 11.4 minutes for on and off runs at three corners
+     - medium
+     - detect starts from the settled enabled operating point, prints the drift over its dark record, and reads the mean collector currents of both detectors over the last 100 cycles of each of two 1.5 ns records, times the extracted R_L; the full video record is make pixel-video
+     - row responsivity (about 55 s a corner); doc/records/pixel_video.csv
+
+11. Runs made for the reviews
 =============================
 
 The stage-gain table (doc/stage_gain.csv, from ``make stage-gain``, schematic)

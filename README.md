@@ -14,6 +14,10 @@ matching networks are lumped lines and inductors with a Q of 15 outside it.
 A Verilog-A model, fitted to the transistors at every corner, serves the
 records that are too long for transistors.
 
+The imager's pixel is the macro followed by lna_det, a drawn square-law
+detector with a dark twin and a replica that share the macro's bias and
+power-down scheme (pixel_top). Its rows are the project's own.
+
 The datasheet, doc/datasheet.rst, gives the pins, operating conditions,
 figures at every corner, mismatch and crossings, curves, the model and its
 records, and the rows not met.
@@ -30,6 +34,9 @@ records, and the rows not met.
  iref --- lna_switch (PMOS series, NMOS pull-down, inverter) --- en
                                               |
                                   replica Q_R (R_B, R_E)
+
+ pixel_top: rfin - lna_top - rfout - lna_det (Q_S on R_T to vbd, Q_D, replica Q_RD) - vid_s, vid_d
+            iref_det - lna_switch (second copy) - vbd
 ```
 
 ## 2. Results
@@ -67,6 +74,22 @@ sigma at slow_cold and fast_hot, while the iref headroom at three sigma
 (0.136 V) is listed in signoff/pending. The mismatch and crossing runs, the
 model's records and the rows not met are in the datasheet.
 
+The pixel's rows come from the same run (`signoff run signoff/pixel.toml`,
+every row met, and `signoff run signoff/lna_det.toml`, SIGNOFF PASS), on the
+extracted core and the extracted detector. Responsivity and NEP are
+referred to the power available at rfin.
+
+| Row | Limit | tt | slow_cold | fast_hot | Status |
+|---|---|---|---|---|---|
+| Detector input reflection against 100 ohm with 10 fF, 130 to 150 GHz | at most -10 dB | -20.1 dB | -21.5 dB | -18.0 dB | met |
+| Responsivity at 140 GHz, to vid_d - vid_s | at least 100 kV/W | 476 kV/W | 237 kV/W | 922 kV/W | met |
+| NEP at 1 MHz | at most 0.6 pW/rtHz | 0.163 pW/rtHz | 0.335 pW/rtHz | 0.083 pW/rtHz | met |
+| Video outputs against their settled drop, 100 ns after enable | at most 2 % | 0.006 % | 0.043 % | 0.003 % | met |
+| Pixel supply current, disabled, 85 C | at most 2 uA | 0.45 uA | 0.10 uA | 1.83 uA | met |
+| Detector current against the bench iref_det (detector alone) | within 2 % | -0.55 % | -0.93 % | -0.10 % | met |
+| Pixel power, settled | reported | 3.59 mW | | | |
+| Temperature resolution, one macro, 3.125 ms (estimate) | reported | 3.69 K | 7.06 K | 2.04 K | |
+
 S21 and S11 of the extracted core at the three corners, from `make plots`:
 
 ![S-parameters](doc/img/sparameters.png)
@@ -79,18 +102,24 @@ only when a bench gives no figure:
 
     make bench
 
-The tests, as CI runs them (`make gds` and `make model`, then `signoff run`
-on each configuration in signoff/, then the project's own tests):
+The main job also runs the pixel's benches and the drawn detector's current
+bench at tt. The tests, as CI runs them (`make gds` and `make model`, then
+`signoff run` on each configuration in signoff/, then `make resolution` on
+the pixel's figures, then the project's own tests):
 
     make test
 
 `.ci/run` installs what the tests use and calls `make test`. The design jobs
-outside CI are `make gds` (draws build/gds/lna_core.gds and prints the drawn
-distances and paths), `make extract`, `make stage-gain` (one stage's gains on
+outside CI are `make gds` (draws build/gds/lna_core.gds and
+build/gds/lna_det.gds and prints the drawn distances and paths), `make
+extract`, `make stage-gain` (one stage's gains on
 the schematic, doc/stage_gain.csv), `make cascade` (a first fit of the
 networks on a cascade of the extracted stages), `make match` (fits the match
 cells on the extracted netlist), `make plots` and `make layout-png`
-(doc/img/), `make crossings` (doc/crossings.csv), `make mismatch`
+(doc/img/), `make crossings` (doc/crossings.csv, the macro's benches and
+the pixel's responsivity and NEP), `make det-budget` (the detector alone on
+its schematic, doc/det_budget.csv), `make pixel-video` (the pixel's full
+video record at tt, doc/records/pixel_video.csv), `make mismatch`
 (doc/mismatch.csv, 20 samples at tt and 200 bias samples at slow_cold and
 fast_hot), `make model` (compiles model/lna.va into
 build/model/lna.osdi), and `make compression` and `make duty-cycle`, which
@@ -109,11 +138,11 @@ which lists each row not met and each part not built yet.
 
 | Folder | Contents |
 |---|---|
-| cells/ | lna_core, lna_switch, lna_feed (the collector feed regulator), lna_match_in, lna_match_12, lna_match_23, lna_match_out, and lna_top, which connects them and carries the drawn paths that extraction leaves out |
-| layout/ | lna_core.py, the script that draws the core |
-| benches/ | sp_on, sp_off, noise, wake, off, bias, kick, feed_loop and core_power testbenches, the shared harness, and the measurements in measure/ |
-| signoff/ | lna.toml and lna_core.toml, their locked limits, and the pending list |
+| cells/ | lna_core, lna_switch, lna_feed (the collector feed regulator), lna_match_in, lna_match_12, lna_match_23, lna_match_out, and lna_top, which connects them and carries the drawn paths that extraction leaves out; lna_det, the detector, and pixel_top, the pixel |
+| layout/ | lna_core.py and lna_det.py, the scripts that draw the core and the detector, on the helpers of drawing.py; wiring.py, the input's wiring capacitance |
+| benches/ | sp_on, sp_off, noise, wake, off, bias, kick, feed_loop and core_power testbenches; det_s11, detect, video, pixel_off, det_bias, pixel_sp and det_current for the pixel and the detector; the shared harness, and the measurements in measure/ |
+| signoff/ | lna.toml and lna_core.toml with their locked limits, pixel.toml and lna_det.toml with the project's own limits, and the pending list |
 | model/ | lna.va, the Verilog-A model; fit.py, its fit; bench.py, the model bench; records.py, the compression and duty-cycle records; decks/, their testbenches |
-| design/ | stage-gain job, cascade model, network fit, node table, crossings and mismatch jobs, plots |
-| doc/ | datasheet, design review, design notes, attempt records, crossings and mismatch tables, model records, stage-gain table and pictures |
+| design/ | stage-gain job, cascade model, network fit, node table, crossings and mismatch jobs, plots, the detector budget, the temperature resolution and the pixel's video record |
+| doc/ | datasheet, design review, design notes, attempt records, crossings and mismatch tables, model records, the pixel's video record, the detector budget and temperature resolution tables, stage-gain table and pictures |
 | tests/ | tests of the measurements and design jobs, their cases, and the planted faults |
