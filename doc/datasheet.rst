@@ -156,9 +156,10 @@ named in section 5 (row iref_delivered), and within 1 % at every crossing
 5. Electrical characteristics
 =============================
 
-The table below gives the figures of one run of ``make test`` on the sources
-of commit SOURCES (``signoff run signoff/lna.toml``, verdict SIGNOFF OPEN,
-and ``signoff run signoff/lna_core.toml``, verdict SIGNOFF PASS). Every
+The table below gives the figures of one run of ``make test`` (through
+``.ci/run``, in a clean clone of commit 715b40c; section 12) for ``signoff
+run signoff/lna.toml``, verdict SIGNOFF OPEN, and ``signoff run
+signoff/lna_core.toml``, verdict SIGNOFF PASS. Every
 transistor figure comes from the drawn and extracted core, with the switch,
 the feed regulator, the match networks and the bench circuits as
 schematics, because they are never drawn. signoff labels such runs
@@ -861,8 +862,9 @@ The detector's parts are the kit's, sized as below.
 --------------------
 
 The table below gives the figures of ``signoff run signoff/pixel.toml``
-(every row met) and ``signoff run signoff/lna_det.toml`` (SIGNOFF PASS) in
-the run named in section 12. The rows are the project's own, because the
+(SIGNOFF PASS) and ``signoff run signoff/lna_det.toml`` (SIGNOFF PASS) in
+the run of ``make test`` named in section 12, on commit 715b40c. The rows
+are the project's own, because the
 specification names the pixel as later work. Every figure comes from the
 extracted core and the extracted detector, with the switches, the feed
 regulator, the match networks and the bench circuits as schematics. The
@@ -1158,7 +1160,14 @@ bench), on signoff/pixel.toml (kind models: the pixel's benches at the three
 corners, with the core and the detector extracted, and a 20-sample mismatch
 run of the video offset) and on signoff/lna_det.toml (kind analog: DRC, LVS,
 extraction and the detector's current bench), then ``make resolution`` and
-the project's own tests. Each configuration plants faults that
+the project's own tests.
+
+The figures of sections 5 and 10 come from one run of ``.ci/run``, which
+calls ``make test``, in a clean clone of commit 715b40c with an empty HOME.
+It took 8 minutes 7 seconds on 8 cores and ended with signoff/lna.toml
+SIGNOFF OPEN (every open row in signoff/pending), signoff/lna_core.toml,
+signoff/lna_det.toml and signoff/pixel.toml SIGNOFF PASS, and 257 tests
+passed. Each configuration plants faults that
 its checks must catch, as listed below.
 
 .. list-table::

@@ -41,8 +41,9 @@ records, and the rows not met.
 
 ## 2. Results
 
-The table below gives the figures of one run of `make test` on the sources
-of commit SOURCES (`signoff run signoff/lna.toml`, verdict SIGNOFF OPEN), on
+The table below gives the figures of one run of `make test` (through
+`.ci/run`, in a clean clone of commit 715b40c) for `signoff run
+signoff/lna.toml`, verdict SIGNOFF OPEN, on
 the drawn and extracted core with the switch, the feed regulator, the match
 cells and the bench circuits as schematics. Rows marked open stand in
 signoff/pending, where both are recorded as out of reach.
@@ -75,7 +76,7 @@ sigma at slow_cold and fast_hot, while the iref headroom at three sigma
 model's records and the rows not met are in the datasheet.
 
 The pixel's rows come from the same run (`signoff run signoff/pixel.toml`,
-every row met, and `signoff run signoff/lna_det.toml`, SIGNOFF PASS), on the
+SIGNOFF PASS, and `signoff run signoff/lna_det.toml`, SIGNOFF PASS), on the
 extracted core and the extracted detector. Responsivity and NEP are
 referred to the power available at rfin.
 
