@@ -67,6 +67,14 @@ def new_layout(name):
     return layout, layout.create_cell(name)
 
 
+def write_outputs(layout, output, report, script):
+    """The GDS, and beside it the table that the script printed."""
+    os.makedirs(os.path.dirname(output) or ".", exist_ok=True)
+    layout.write(output)
+    with open(os.path.splitext(output)[0] + ".distances", "w") as table:
+        table.write(f"# written by layout/{script} (make gds)\n" + "\n".join(report) + "\n")
+
+
 # ------------------------------------------------------------------------------
 # Drawing helpers
 # ------------------------------------------------------------------------------

@@ -13,7 +13,7 @@ import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from drawing import (BASE_BAR, BASE_M2, BASE_PAD, COLL_BAR, COLL_M2, COLL_PAD, CUT_OHM, EMITTER, RING_OUT,  # noqa: E402
-                     SHEET_OHM, STACK_Z, VIA_SIZE, VIA_SPACE, Drawing, new_layout)
+                     SHEET_OHM, STACK_Z, VIA_SIZE, VIA_SPACE, Drawing, new_layout, write_outputs)
 
 # ------------------------------------------------------------------------------
 # Floorplan
@@ -532,8 +532,4 @@ for name, strap in straps.items():
     report.append(f"{name:18s} {port_strap_ohm(*strap):6.2f} ohm")
 print("\n".join(report))
 
-output = globals().get("output", "build/gds/lna_core.gds")
-os.makedirs(os.path.dirname(output) or ".", exist_ok=True)
-layout.write(output)
-with open(os.path.splitext(output)[0] + ".distances", "w") as table:
-    table.write("# written by layout/lna_core.py (make gds)\n" + "\n".join(report) + "\n")
+write_outputs(layout, globals().get("output", "build/gds/lna_core.gds"), report, "lna_core.py")

@@ -11,7 +11,7 @@ import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from drawing import (BASE_BAR, BASE_M2, BASE_PAD, COLL_M2, COLL_PAD, CUT_OHM, EMITTER, ENCLOSURE, METALS,  # noqa: E402
-                     PDK_ROOT, RING_OUT, Drawing, new_layout)
+                     PDK_ROOT, RING_OUT, Drawing, new_layout, write_outputs)
 from wiring import read_stack, wiring_ff  # noqa: E402
 
 # ------------------------------------------------------------------------------
@@ -297,8 +297,4 @@ report = [
 ]
 print("\n".join(report))
 
-output = globals().get("output", "build/gds/lna_det.gds")
-os.makedirs(os.path.dirname(output) or ".", exist_ok=True)
-layout.write(output)
-with open(os.path.splitext(output)[0] + ".distances", "w") as table:
-    table.write("# written by layout/lna_det.py (make gds)\n" + "\n".join(report) + "\n")
+write_outputs(layout, globals().get("output", "build/gds/lna_det.gds"), report, "lna_det.py")
