@@ -38,6 +38,9 @@ xdut   rfin      vdd    0      iref   iref_det  en  vid_s  vid_d  pixel_top
 .save @q.xdut.xdet.xqd.qnpn13g2[ic]
 .save @q.xdut.xdet.xqrd.qnpn13g2[ic]
 
+* The run starts from the enabled operating point, and the window opens
+* after 100 ns, 14 video time constants (7 ns) and over twice vbd's
+* settling time after an enable edge.
 .control
 tran 0.1n 200n
 

@@ -30,6 +30,8 @@ xdut   rfin      vdd    0      iref   iref_det  en  vid_s  vid_d  pixel_top
 * ------------------------------------------------------------------------------
 .save i(vsup)
 
+* Disabled from the start; the window opens after 100 ns, when the
+* switches' leakage alone is left.
 .control
 tran 0.1n 200n
 let idd = -1e6*i(vsup)
