@@ -611,7 +611,7 @@ The input and output impedances are three- and four-element fits, so S11
 and S22 follow the transistors less closely than S21, which absorbs their
 error in its sections. The table below gives the fitted values at tt from
 the model bench run of ``make compression`` on the sources of commit
-SOURCES.
+0414325 (extracted core).
 
 .. list-table::
    :header-rows: 1
@@ -682,7 +682,7 @@ bias network, so each model level runs 60 cycles and is read over the last
 notes 6.10).
 
 The table below gives the records of ``make compression`` on the sources of
-commit SOURCES. The model rows come from the model fitted at each corner to
+commit 0414325. The model rows come from the model fitted at each corner to
 transistor runs on the extracted core, and the transistor row from the
 extracted core itself.
 
