@@ -35,7 +35,7 @@ xdut   rfin     vdd   0     iref  iref_det en    vid_s vid_d  pixel_top
 * ------------------------------------------------------------------------------
 * Analysis
 * ------------------------------------------------------------------------------
-.save v(vdd) v(vid_s) v(vid_d) i(vsup)
+.save v(vdd) v(vid_s) v(vid_d) i(vsup) i(v.xiref.vmeter) i(v.xidet.vmeter)
 .save @q.xdut.xdet.xqs.qnpn13g2[ic] @q.xdut.xdet.xqd.qnpn13g2[ic]
 
 .control
@@ -72,6 +72,12 @@ let idd_drift_pct  = 100*(idd_ma/idd[0] - 1)
 let vid_s_drift_mv = 1e3*(vid_s_v - v(vid_s)[0])
 let vid_d_drift_mv = 1e3*(vid_d_v - v(vid_d)[0])
 print idd_drift_pct vid_s_drift_mv vid_d_drift_mv
+
+* Bench references, 0.7 mA and 50 uA x T / 300.15 K
+let iref_ma    = 1e3*i(v.xiref.vmeter)
+let iref_det_a = 1e6*i(v.xidet.vmeter)
+meas tran iref_ma     avg iref_ma    from=$&dark_from to=$&dark_end
+meas tran iref_det_ua avg iref_det_a from=$&dark_from to=$&dark_end
 
 * The noise plots cannot see the transient's vectors.
 set responsivity = $&resp_kv_w

@@ -32,7 +32,7 @@ xdut   rfin      vdd    0      iref   iref_det  en  vid_s  vid_d  pixel_top
 * output that meets 2 % at 200 ns has a video time constant under 26 ns, so
 * the window opens more than 13 of them after vbd settles (vbd_settle_ns,
 * under 60 ns at every corner).
-.save i(vsup) v(sup) v(vdd) v(vid_s) v(vid_d) v(xdut.vbd)
+.save i(vsup) v(sup) v(vdd) v(vid_s) v(vid_d) v(xdut.vbd) i(v.xiref.vmeter) i(v.xirefd.vmeter)
 
 .control
 tran 0.1n 600n
@@ -60,6 +60,12 @@ let idd = -1e3*i(vsup)
 meas tran idd_ma avg idd from=500n to=600n
 let pdc_mw = v(sup)[0]*idd_ma
 print pdc_mw
+
+* Bench references, settled
+let iref_ma    = 1e3*i(v.xiref.vmeter)
+let iref_det_a = 1e6*i(v.xirefd.vmeter)
+meas tran iref_ma     avg iref_ma    from=500n to=600n
+meas tran iref_det_ua avg iref_det_a from=500n to=600n
 .endc
 
 .end
