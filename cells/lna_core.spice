@@ -17,18 +17,20 @@ xq3   c3   b3   ei3  vss  npn13G2  Nx=1
 * ------------------------------------------------------------------------------
 * Emitter networks
 * ------------------------------------------------------------------------------
-* R_E of 20 ohm degenerates each stage and the replica alike at DC, which
-* cuts the current mismatch by about a fifth.  C_E of 1.5 pF shorts it at RF
-* (0.8 ohm at 140 GHz), so the emitters see only L_E or the ground strap.
+* R_E of 6 ohm degenerates each stage and the replica alike at DC.  At 20 ohm
+* it cut the current mismatch by a fifth, but its drop in the replica left the
+* iref pin too high for the reference's headroom at slow_cold, so it was cut
+* to the rsil's least length, mostly its contacts.  C_E of 1.5 pF shorts it at
+* RF (0.8 ohm at 140 GHz), so the emitters see only L_E or the ground strap.
 * A smaller C_E lifts the stage gain by regeneration, but leaves stages 2
 * and 3 with K below 1 across the band at fast_hot, so it is not used.
 * C_E is a strip behind its HBT, 11.2 um by 89 um, with its bottom plate on
 * the emitter and its top plate on the e port.
-xre1  ei1  e1   vss  rsil      w=2u   l=4.5u  b=0
+xre1  ei1  e1   vss  rsil      w=2u   l=0.5u  b=0
 xce1  e1   ei1  cap_cmim  w=11.2u  l=89u
-xre2  ei2  e2   vss  rsil      w=2u   l=4.5u  b=0
+xre2  ei2  e2   vss  rsil      w=2u   l=0.5u  b=0
 xce2  e2   ei2  cap_cmim  w=11.2u  l=89u
-xre3  ei3  e3   vss  rsil      w=2u   l=4.5u  b=0
+xre3  ei3  e3   vss  rsil      w=2u   l=0.5u  b=0
 xce3  e3   ei3  cap_cmim  w=11.2u  l=89u
 
 * ------------------------------------------------------------------------------
@@ -38,7 +40,7 @@ xce3  e3   ei3  cap_cmim  w=11.2u  l=89u
 * Its emitter resistor copies R_E.
 xqr   vb   br   er   vss  npn13G2  Nx=1
 xrbr  vb   br   vss  rppd  w=0.5u  l=9.35u  b=0     $ R_B copy, 5 kohm
-xrer  er   vss  vss  rsil  w=2u    l=4.5u   b=0     $ R_E copy, 20 ohm
+xrer  er   vss  vss  rsil  w=2u    l=0.5u   b=0     $ R_E copy, 6 ohm
 
 * ------------------------------------------------------------------------------
 * Base feeds
@@ -55,10 +57,11 @@ xrb3  vb   b3   vss  rppd  w=0.5u  l=9.35u  b=0
 * the stage current across R_C and the match cell's 18 ohm feed resistor,
 * about +0.07 V at tt, and no longer follows the supply.  57 ohm (rsil) keeps
 * every vbc within +0.04 V to +0.11 V over 200 mismatch samples at
-* slow_cold and fast_hot, and all three are equal.
-xrc1  vcc  vc1  vss  rsil  w=1u    l=7u     b=0
-xrc2  vcc  vc2  vss  rsil  w=1u    l=7u     b=0
-xrc3  vcc  vc3  vss  rsil  w=1u    l=7u     b=0
+* slow_cold and fast_hot, and all three are equal.  2 um wide, so each head
+* has six contacts for the 1.16 mA of a stage at fast_hot and three sigma.
+xrc1  vcc  vc1  vss  rsil  w=2u    l=15.15u b=0
+xrc2  vcc  vc2  vss  rsil  w=2u    l=15.15u b=0
+xrc3  vcc  vc3  vss  rsil  w=2u    l=15.15u b=0
 
 * ------------------------------------------------------------------------------
 * Bypass

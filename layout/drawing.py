@@ -51,6 +51,72 @@ RING_OUT = (-3.13, -3.15, 3.58, 3.15)
 RING_IN  = (-2.63, -2.65, 3.08, 2.65)
 
 
+# ------------------------------------------------------------------------------
+# Current density
+# ------------------------------------------------------------------------------
+# SG13G2 Process Specification, section 2.15 (Maximum Current Densities),
+# rated for 11 years at 105 C and held here at 85 C.  The kit's layout rules
+# give no current limits.  Metal in mA per um of width, cuts in mA a cut,
+# level 0 is Cont.  Narrow lines have a fixed limit instead: Metal1 under
+# 0.36 um carries 0.36 mA, Metal2 to Metal5 under 0.3 um 0.6 mA.  An rsil
+# body is held by its contacts; rppd and rhigh bodies have their own limit.
+JMAX_METAL    = {1: 1.0, 2: 2.0, 3: 2.0, 4: 2.0, 5: 2.0, 6: 15.0, 7: 16.0}
+JMAX_CUT      = {0: 0.3, 1: 0.4, 2: 0.4, 3: 0.4, 4: 0.4, 5: 1.4, 6: 10.0}
+JMAX_NARROW   = {1: (0.36, 0.36), 2: (0.3, 0.6), 3: (0.3, 0.6), 4: (0.3, 0.6), 5: (0.3, 0.6)}
+JMAX_RESISTOR = {"rppd": 1.2, "rhigh": 0.6}
+METAL_NAMES   = {1: "Metal1", 2: "Metal2", 3: "Metal3", 4: "Metal4", 5: "Metal5", 6: "TopMetal1", 7: "TopMetal2"}
+CUT_NAMES     = {0: "Cont", 1: "Via1", 2: "Via2", 3: "Via3", 4: "Via4", 5: "TopVia1", 6: "TopVia2"}
+
+# Currents at fast_hot (ff, 1.32 V, 85 C), where every DC path carries most.
+# A stage runs at 0.82 mA there (bias bench), and at three sigma of its
+# mismatch against the replica, 14 % a sigma with the 6 ohm R_E (make
+# mismatch), at 1.16 mA.  The reference is 0.7 mA x 358.15 K / 300.15 K.
+STAGE_MA = 1.16
+IREF_MA  = 0.835
+
+
+def density_table(paths):
+    """Lines of the current-density table and the names of the paths over
+    their limit.  Each path is (name, mA, element, size): element is
+    ("metal", level) with size its narrowest width in um, ("cut", level)
+    with size its number of cuts, or ("body", "rppd" or "rhigh") with size
+    the resistor's width in um."""
+    lines = ["# current density at fast_hot, 85 C; limits from the SG13G2 Process Specification, section 2.15",
+             f"# {'path':<24} {'mA':>6}  {'element':<10} {'size':>8}  {'load':>12}  {'limit':>12}  use"]
+    over = []
+    for name, current, (kind, level), size in paths:
+        if size <= 0:
+            raise ValueError(f"{name}: no width or cuts given")
+        if kind == "cut":
+            element, load, limit, unit = CUT_NAMES[level], current / size, JMAX_CUT[level], "mA/cut"
+            shown = f"{size:d} cuts"
+        elif kind == "metal":
+            element, shown = METAL_NAMES[level], f"{size:.2f} um"
+            narrow = JMAX_NARROW.get(level)
+            if narrow and size < narrow[0]:
+                load, limit, unit = current, narrow[1], "mA"
+            else:
+                load, limit, unit = current / size, JMAX_METAL[level], "mA/um"
+        elif kind == "body":
+            element, shown = level, f"{size:.2f} um"
+            load, limit, unit = current / size, JMAX_RESISTOR[level], "mA/um"
+        else:
+            raise ValueError(f"{name}: unknown element {kind}")
+        use = load / limit
+        if use > 1.0:
+            over.append(name)
+        lines.append(f"{name:<26} {current:6.3f}  {element:<10} {shown:>8}  {load:6.3f} {unit:<6}"
+                     f"{limit:6.2f} {unit:<6} {100 * use:4.0f} %")
+    return lines, over
+
+
+def bar_contacts(length):
+    """A resistor PCell contacts each head through one bar of Cont.  It is
+    counted as the standard 0.16 um contacts that fit along it at 0.18 um
+    spacing, because the kit's limit is given per contact."""
+    return fit(length, 0.16, 0.18)
+
+
 def snap(value):
     return round(value / GRID) * GRID
 
@@ -67,12 +133,23 @@ def new_layout(name):
     return layout, layout.create_cell(name)
 
 
-def write_outputs(layout, output, report, script):
-    """The GDS, and beside it the table that the script printed."""
+def write_outputs(layout, output, report, script, density=None):
+    """The GDS, and beside it the tables that the script printed.  A path
+    over its current limit stops the build before the GDS is written."""
+    if density is not None:
+        lines, over = density_table(density)
+        print("\n".join(lines))
+        if over:
+            # Raised, not sys.exit, for the reason given in Drawing.pcell
+            raise RuntimeError(f"layout/{script}: over the kit's current limit: {', '.join(over)}")
     os.makedirs(os.path.dirname(output) or ".", exist_ok=True)
     layout.write(output)
-    with open(os.path.splitext(output)[0] + ".distances", "w") as table:
+    stem = os.path.splitext(output)[0]
+    with open(stem + ".distances", "w") as table:
         table.write(f"# written by layout/{script} (make gds)\n" + "\n".join(report) + "\n")
+    if density is not None:
+        with open(stem + ".density", "w") as table:
+            table.write(f"# written by layout/{script} (make gds)\n" + "\n".join(lines) + "\n")
 
 
 # ------------------------------------------------------------------------------
@@ -112,24 +189,30 @@ class Drawing:
         return columns * rows
 
     def stack(self, x, y, low, high):
-        """Via stack from metal low to metal high, each level filled with cuts."""
+        """Via stack from metal low to metal high, each level filled with
+        cuts.  Returns the number of cuts of each via level."""
         for level in range(low, high + 1):
             half = WIDE[level] / 2
             self.metal(level, x - half, y - half, x + half, y + half)
+        cuts = {}
         for level in range(low, high):
             below, above = ENCLOSURE[level]
             half = min(WIDE[level] / 2 - below, WIDE[level + 1] / 2 - above)
-            self.vias(level, x - half, y - half, x + half, y + half)
+            cuts[level] = self.vias(level, x - half, y - half, x + half, y + half)
+        return cuts
 
     def pad_stack(self, pad, low, high):
-        """A resistor head widened to a pad, with cuts from metal low to metal high."""
+        """A resistor head widened to a pad, with cuts from metal low to metal
+        high.  Returns the number of cuts of each via level."""
         x1, y1, x2, y2 = pad
         for level in range(low, high + 1):
             self.metal(level, x1, y1, x2, y2)
+        cuts = {}
         for level in range(low, high):
             below, above = ENCLOSURE[level]
             inset = max(below, above)
-            self.vias(level, x1 + inset, y1 + inset, x2 - inset, y2 - inset)
+            cuts[level] = self.vias(level, x1 + inset, y1 + inset, x2 - inset, y2 - inset)
+        return cuts
 
     def label(self, level, name, x, y):
         number = METALS[level][0]

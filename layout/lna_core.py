@@ -12,8 +12,9 @@ import numpy
 import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from drawing import (BASE_BAR, BASE_M2, BASE_PAD, COLL_BAR, COLL_M2, COLL_PAD, CUT_OHM, EMITTER, RING_OUT,  # noqa: E402
-                     SHEET_OHM, STACK_Z, VIA_SIZE, VIA_SPACE, Drawing, new_layout, write_outputs)
+from drawing import (BASE_BAR, BASE_M2, BASE_PAD, COLL_BAR, COLL_M2, COLL_PAD, CUT_OHM, EMITTER, IREF_MA,  # noqa: E402
+                     RING_OUT, SHEET_OHM, STACK_Z, STAGE_MA, VIA_SIZE, VIA_SPACE, Drawing, bar_contacts, new_layout,
+                     write_outputs)
 
 # ------------------------------------------------------------------------------
 # Floorplan
@@ -39,7 +40,7 @@ BAND2   = BAND1 - CAP_L - 6.4     # top of the second band of strips
 RB_X, RB_Y0 = -6.0, -11.98        # R_B body corner: top head level with the straps
 RE_X, RE_Y0 = 7.3, -15.0          # R_E turned 90 degrees, e head in the column gap
 RC_X        = 7.0                 # R_C body corner, under the collector strip
-RC_Y0       = BAND2 - CAP_L - 11.5
+RC_Y0       = BAND2 - CAP_L - 19.65  # R_C's top head 11.5 um under the second band
 
 VB_RAIL  = (-12.46, -12.06)             # Metal2, R_B feet
 VSS_RAIL = (-15.80, -15.50)             # Metal1, ring taps
@@ -86,8 +87,8 @@ def column_x(index):
 npn = pen.kit_cell("npn13G2")
 
 rb_cell  = pcell("rppd", w="0.5u", l="9.35u", b="0")
-re_cell  = pcell("rsil", w="2u", l="4.5u", b="0")
-rc_cell  = pcell("rsil", w="1u", l="7u", b="0")
+re_cell  = pcell("rsil", w="2u", l="0.5u", b="0")
+rc_cell  = pcell("rsil", w="2u", l="15.15u", b="0")   # 2 um wide for six contacts a head at 1.16 mA
 cap_cell = pcell("cmim", w=f"{CAP_W}u", l=f"{CAP_L}u")
 
 # the PCell's TopMetal1 plate lies inside its MIM
@@ -123,8 +124,7 @@ def e_port(x):
     metal(6, x - NECK, BAND1 - 1.0, x + NECK, -0.05)
     metal(6, x - FOOT[0], BAND1 - 1.0, x + FOOT[0], FOOT[1])
     metal(7, x - 1.0, E_VIAS[-1] - 0.95, x + 1.0, 0.0)
-    for y in E_VIAS:
-        vias(6, x - 0.45, y - 0.45, x + 0.45, y + 0.45)
+    count = sum(vias(6, x - 0.45, y - 0.45, x + 0.45, y + 0.45) for y in E_VIAS)
     # The fence hung from the neck screens the base strap from the collector
     # strap; without it they share 0.17 fF, which the stage's gain multiplies.
     half, low, high = FENCE
@@ -133,6 +133,7 @@ def e_port(x):
     for level in (2, 3, 4):
         vias(level, x - half + 0.05, low + 0.05, x + half - 0.05, high - 0.05)
     vias(5, x - half + 0.1, low + 0.1, x + half - 0.1, high - 0.1)
+    return count
 
 
 def emitter_farm(x):
@@ -141,9 +142,8 @@ def emitter_farm(x):
     metal(2, x + EMITTER[0], fy2, x + EMITTER[2], Y_Q + EMITTER[3])
     for level in (2, 3, 4, 5):
         metal(level, fx1, fy1, fx2, fy2)
-    for level in (2, 3, 4):
-        vias(level, fx1 + 0.05, fy1 + 0.05, fx2 - 0.05, fy2 - 0.05)
-    return fx1, fy1, fx2, fy2
+    cuts = {level: vias(level, fx1 + 0.05, fy1 + 0.05, fx2 - 0.05, fy2 - 0.05) for level in (2, 3, 4)}
+    return (fx1, fy1, fx2, fy2), cuts
 
 
 def draw_stage(x, role):
@@ -160,7 +160,7 @@ def draw_stage(x, role):
 
     # emitter down to the farm; on a stage the farm's Metal5 runs on to the
     # C_E bottom plate
-    fx1, fy1, fx2, fy2 = emitter_farm(x)
+    (fx1, fy1, fx2, fy2), farm_cuts = emitter_farm(x)
 
     # R_E under the HBT, turned so that its e head sits in the column gap.
     # Both heads are widened to pads for enough cuts, and the replica copies
@@ -169,11 +169,12 @@ def draw_stage(x, role):
     e_head, ei_head = heads(re_cell, x + RE_X, RE_Y0, 90)
     ei_pad = (ei_head[2] - 1.0, ei_head[1] - 0.07, ei_head[2], ei_head[3] + 0.07)
     e_pad = (e_head[0], e_head[1] - 0.07, e_head[0] + 1.0, e_head[3] + 0.07)
-    pad_stack(ei_pad, 1, 5)
-    pad_stack(e_pad, 1, 5)
-    vias(5, e_pad[0] + 0.1, e_pad[1] + 0.1, e_pad[2] - 0.1, e_pad[3] - 0.1)
+    cuts["ei"] = pad_stack(ei_pad, 1, 5)
+    cuts["e"] = pad_stack(e_pad, 1, 5)
+    cuts["e"][5] = vias(5, e_pad[0] + 0.1, e_pad[1] + 0.1, e_pad[2] - 0.1, e_pad[3] - 0.1)
+    cuts["farm"] = farm_cuts
     metal(6, e_pad[0] - 0.13, e_pad[1], e_pad[2] + 0.13, e_pad[3])
-    e_port(x)
+    cuts["e"][6] = e_port(x)
 
     if role == "replica":
         # the farm's Metal5 on to R_E as a stage's plate runs, as far out as
@@ -187,7 +188,7 @@ def draw_stage(x, role):
         metal(2, x + BASE_LAND[0], BASE_LAND[1], x + BASE_LAND[2], BASE_LAND[3])
         rb_link(x, head)
         metal(2, x + PORT_X["c"] - 0.3, VB_RAIL[0], x + PORT_X["c"] + 0.3, COLL_LAND[1] + 0.3)
-        return None
+        return cuts
 
     cuts["b"].update(port_strap(x, BASE_LINK, BASE_LAND, BASE_TM1, PORT_X["b"]))
     rb_link(x, head)
@@ -243,7 +244,7 @@ def bottom_to_top2(x, y):
 stage_cuts = {}
 for index, role in enumerate(ROLES):
     cuts = draw_column(index, role)
-    if role.startswith("q"):
+    if role != "dummy":
         stage_cuts[role] = cuts
 
 x_first, x_last = column_x(0), column_x(len(ROLES) - 1)
@@ -263,11 +264,13 @@ strip(x_replica, BAND1B)
 for x in (x_first, x_last):
     strip(x, BAND1)
 
-# C_B bottom plate up to the vb rail beside the replica's collector feed
+# C_B bottom plate up to the vb rail beside the replica's collector feed.
+# Metal2 passes under the replica's emitter run, which crosses to R_E on
+# Metal5, and steps up onto the plate's edge below R_E.
 bx = x_replica + PORT_X["c"]
-metal(2, bx - 0.3, VB_RAIL[0] - 1.6, bx + 0.3, VB_RAIL[0])
-pad_stack((bx - 0.5, VB_RAIL[0] - 1.6, bx + 0.5, VB_RAIL[0] - 0.6), 2, 5)
-metal(5, bx - 0.5, BAND1B + 0.6, bx + 0.5, VB_RAIL[0] - 0.6)
+drop = (bx - 0.5, BAND1B + 0.3, bx + 0.5, BAND1B + 1.3)
+metal(2, bx - 0.3, drop[1], bx + 0.3, VB_RAIL[0])
+pad_stack(drop, 2, 5)
 
 # vss port over the first dummy, and along the top edge to the replica's
 # emitter return
@@ -289,23 +292,24 @@ for number, x in enumerate(stages, start=1):
     island = (x + 0.5, HANDOVER - 1.93, vc + 1.0, HANDOVER + 1.93)
     metal(7, island[0], island[1], vc + VC_STRIP, island[3])
     metal(6, *island)
-    vias(6, island[0] + 0.5, island[1] + 0.5, island[2] - 0.5, island[3] - 0.5)
+    island_cuts = {6: vias(6, island[0] + 0.5, island[1] + 0.5, island[2] - 0.5, island[3] - 0.5)}
     metal(5, island[0], BAND2 + 0.6, x + CAP_W / 2 + 0.6, island[3])
-    vias(5, island[0] + 0.42, island[1] + 0.42, x + CAP_W / 2 + 0.5, island[3] - 0.42)
+    island_cuts[5] = vias(5, island[0] + 0.42, island[1] + 0.42, x + CAP_W / 2 + 0.5, island[3] - 0.42)
 
     # R_C from the vcc rail to vc, at the strip's foot, both heads widened to pads
     place(rc_cell, x + RC_X, RC_Y0)
     foot, head = heads(rc_cell, x + RC_X, RC_Y0)
     top_pad = (head[0], head[1], head[2], head[1] + 0.8)
     foot_pad = (foot[0], foot[3] - 0.8, foot[2], foot[3])
-    pad_stack(top_pad, 1, 5)
+    rc_cuts = {"head": pad_stack(top_pad, 1, 5), "foot": pad_stack(foot_pad, 1, 5)}
     metal(5, x + 4.0, top_pad[1], top_pad[2], band2_bottom - 0.6)
-    pad_stack(foot_pad, 1, 5)
     fx, fy = (foot_pad[0] + foot_pad[2]) / 2, (foot_pad[1] + foot_pad[3]) / 2
-    vias(5, foot_pad[0] + 0.1, foot_pad[1] + 0.1, foot_pad[2] - 0.1, foot_pad[3] - 0.1)
+    rc_cuts["foot"][5] = vias(5, foot_pad[0] + 0.1, foot_pad[1] + 0.1, foot_pad[2] - 0.1, foot_pad[3] - 0.1)
     metal(6, min(foot_pad[0] - 0.42, fx - 1.0), fy - 0.95, max(foot_pad[2] + 0.42, fx + 1.0), fy + 0.95)
-    vias(6, fx - 0.45, fy - 0.45, fx + 0.45, fy + 0.45)
+    rc_cuts["foot"][6] = vias(6, fx - 0.45, fy - 0.45, fx + 0.45, fy + 0.45)
     metal(7, fx - 1.0, fy - 1.0, fx + 1.0, fy + 1.0)
+    rc_cuts["head_bar"] = head[2] - head[0] - 0.10
+    rc_cuts["strip"] = top_pad[2] - (x + 4.0)
 
 # C_D bottom plates joined down the column and on to the vdd rail
 for x in (x_first, x_last):
@@ -532,4 +536,38 @@ for name, strap in straps.items():
     report.append(f"{name:18s} {port_strap_ohm(*strap):6.2f} ohm")
 print("\n".join(report))
 
-write_outputs(layout, globals().get("output", "build/gds/lna_core.gds"), report, "lna_core.py")
+
+# ------------------------------------------------------------------------------
+# Current density
+# ------------------------------------------------------------------------------
+# Every stage is drawn alike, so q1 stands for all three.  The HBT's own bars
+# and contacts are the kit cell's and are not listed.  The vb rail carries
+# only the four base currents, bounded here with a beta of 100.
+def strap_paths(name, current, cuts):
+    paths = [(name, current, ("cut", level), cuts[level][1]) for level in (1, 2, 3, 4, 5, 6)]
+    return paths + [(name, current, ("metal", 2), COLL_LINK[2] - COLL_LINK[0]), (name, current, ("metal", 7), 2.0)]
+
+
+def emitter_paths(name, current, cuts):
+    paths = [(name, current, ("metal", 2), EMITTER[2] - EMITTER[0])]
+    paths += [(name, current, ("cut", level), cuts["farm"][level]) for level in (2, 3, 4)]
+    paths += [(name + " R_E ei", current, ("cut", level), cuts["ei"][level]) for level in (4, 3, 2, 1)]
+    paths += [(name + " R_E", current, ("cut", 0), bar_contacts(2.0 - 0.14))]
+    paths += [(name + " R_E e", current, ("cut", level), cuts["e"][level]) for level in (1, 2, 3, 4, 5, 6)]
+    return paths
+
+
+density = [("vcc rail", 3 * STAGE_MA, ("metal", 7), VCC_RAIL[1] - VCC_RAIL[0])]
+density += [("R_C foot", STAGE_MA, ("cut", level), rc_cuts["foot"][level]) for level in (6, 5, 4, 3, 2, 1)]
+density += [("R_C heads", STAGE_MA, ("cut", 0), bar_contacts(rc_cuts["head_bar"]))]
+density += [("R_C head", STAGE_MA, ("cut", level), rc_cuts["head"][level]) for level in (1, 2, 3, 4)]
+density += [("vc plate feed", STAGE_MA, ("metal", 5), rc_cuts["strip"])]
+density += [("vc island", STAGE_MA, ("cut", level), island_cuts[level]) for level in (5, 6)]
+density += [("vc strip", STAGE_MA, ("metal", 7), 2.0)]
+density += strap_paths("collector strap", STAGE_MA, stage_cuts["q1"]["c"])
+density += emitter_paths("emitter", STAGE_MA, stage_cuts["q1"])
+density += strap_paths("vb port", IREF_MA, stage_cuts["replica"]["c"])
+density += emitter_paths("replica emitter", IREF_MA, stage_cuts["replica"])
+density += [("vb rail", 4 * STAGE_MA / 100, ("metal", 2), VB_RAIL[1] - VB_RAIL[0])]
+
+write_outputs(layout, globals().get("output", "build/gds/lna_core.gds"), report, "lna_core.py", density)

@@ -11,7 +11,7 @@ import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from drawing import (BASE_BAR, BASE_M2, BASE_PAD, COLL_M2, COLL_PAD, CUT_OHM, EMITTER, ENCLOSURE, METALS,  # noqa: E402
-                     PDK_ROOT, RING_OUT, Drawing, new_layout, write_outputs)
+                     IREF_MA, PDK_ROOT, RING_OUT, Drawing, bar_contacts, new_layout, write_outputs)
 from wiring import read_stack, wiring_ff  # noqa: E402
 
 # ------------------------------------------------------------------------------
@@ -201,8 +201,7 @@ for index, role in enumerate(("signal", "dark")):
     place(rl_cell, left, rl_top - rl_l)
     foot, head = heads(rl_cell, left, rl_top - rl_l)
     rl_pads[role] = (upper_pad(head), lower_pad(foot))
-    pad_stack(rl_pads[role][0], 1, 3)
-    pad_stack(rl_pads[role][1], 1, 2)
+    rl_cuts = {"head": pad_stack(rl_pads[role][0], 1, 3), "foot": pad_stack(rl_pads[role][1], 1, 2)}
 vid_d_x = (rl_x + 2 * rl_w + RL_GAP + 0.5, rl_x + 2 * rl_w + RL_GAP + 0.5 + VID_W)
 
 # ------------------------------------------------------------------------------
@@ -297,4 +296,24 @@ report = [
 ]
 print("\n".join(report))
 
-write_outputs(layout, globals().get("output", "build/gds/lna_det.gds"), report, "lna_det.py")
+# ------------------------------------------------------------------------------
+# Current density
+# ------------------------------------------------------------------------------
+# Each detector copies iref_det, 50 uA x 358.15 K / 300.15 K at fast_hot, and
+# is taken at three sigma of a 14 % mismatch.  vbd and R_T carry only base
+# currents.
+DET_MA = 0.05 * IREF_MA / 0.7 * 1.42
+rl_heads = bar_contacts(rl_w - 0.14)
+density = [
+    ("R_L body", DET_MA, ("body", "rppd"), rl_w),
+    ("R_L heads", DET_MA, ("cut", 0), rl_heads),
+    *[("R_L head", DET_MA, ("cut", level), rl_cuts["head"][level]) for level in (1, 2)],
+    *[("R_L foot", DET_MA, ("cut", level), rl_cuts["foot"][level]) for level in (1,)],
+    ("vdd feed", 2 * DET_MA, ("metal", 2), ly2 - ly1),
+    ("vid_s line", DET_MA, ("metal", 3), VID_S_X[1] - VID_S_X[0]),
+    ("vid_d line", DET_MA, ("metal", 3), VID_W),
+    ("collector jogs", DET_MA, ("metal", 3), VID_S_JOG[1] - VID_S_JOG[0]),
+    ("vbd replica", DET_MA, ("metal", 4), rx2 - rx1),
+]
+
+write_outputs(layout, globals().get("output", "build/gds/lna_det.gds"), report, "lna_det.py", density)
