@@ -15,6 +15,9 @@ KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 GDS      := build/gds/lna_core.gds
 DET_GDS  := build/gds/lna_det.gds
+SWITCH_GDS := build/gds/lna_switch.gds
+SWITCH_NETLIST := build/extracted/lna_switch.spice
+FEED_GDS := build/gds/lna_feed.gds
 DET_NETLIST := build/extracted/lna_det.spice
 OSDI     := build/model/lna.osdi
 
@@ -24,7 +27,7 @@ OSDI     := build/model/lna.osdi
 # ------------------------------------------------------------------------------
 # Layout
 # ------------------------------------------------------------------------------
-gds: $(GDS) $(DET_GDS)
+gds: $(GDS) $(DET_GDS) $(SWITCH_GDS) $(FEED_GDS)
 
 $(GDS): layout/lna_core.py layout/drawing.py
 	@mkdir -p $(dir $@)
@@ -33,6 +36,14 @@ $(GDS): layout/lna_core.py layout/drawing.py
 $(DET_GDS): layout/lna_det.py layout/drawing.py layout/wiring.py
 	@mkdir -p $(dir $@)
 	$(KLAYOUT) -r layout/lna_det.py -rd output=$@
+
+$(SWITCH_GDS): layout/lna_switch.py layout/drawing.py
+	@mkdir -p $(dir $@)
+	$(KLAYOUT) -r layout/lna_switch.py -rd output=$@
+
+$(FEED_GDS): layout/lna_feed.py layout/drawing.py
+	@mkdir -p $(dir $@)
+	$(KLAYOUT) -r layout/lna_feed.py -rd output=$@
 
 # ------------------------------------------------------------------------------
 # Model
@@ -52,6 +63,9 @@ extract: $(GDS)
 
 $(DET_NETLIST): $(DET_GDS) cells/lna_det.spice
 	signoff extract $(DET) lna_det
+
+$(SWITCH_NETLIST): $(SWITCH_GDS) cells/lna_switch.spice
+	signoff extract signoff/lna_switch.toml lna_switch
 
 # ------------------------------------------------------------------------------
 # Main job: every bench at the typical corner
@@ -94,7 +108,7 @@ signoff: gds $(OSDI)
 resolution:
 	$(PYTHON) design/resolution.py
 
-pytest: gds $(DET_NETLIST) $(OSDI)
+pytest: gds $(DET_NETLIST) $(SWITCH_NETLIST) $(OSDI)
 	$(PYTHON) -m pytest -q tests
 
 # ------------------------------------------------------------------------------

@@ -65,7 +65,7 @@ xmt   ntail nbias vss   vss  sg13_lv_nmos  w=8u  l=2u  ng=4     $ four times the
 * vcc before the loop could catch it.
 xmp   vcc   o1    vdd   vdd  sg13_lv_pmos  w=300u  l=0.13u  ng=30   $ 1.75 mA across 0.15 V at slow_cold
 +     as=57p    ad=54p    ps=324u    pd=306u
-xcm   o1    vcc   cap_cmim  w=20u  l=20u                       $ 59 degrees at fast_hot on the macro's load
+xcm   o1    vcc   cap_cmim  w=20u  l=20u                       $ 58 degrees at fast_hot on the macro's load, drawn
 xmpd  o1    enb   vss   vss  sg13_lv_nmos  w=1u  l=0.13u  ng=1
 +     as=0.34p  ad=0.34p  ps=2.68u   pd=2.68u
 

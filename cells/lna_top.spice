@@ -25,7 +25,7 @@ xbody    rfin  rfout vdd   vss   iref  en    vcc   vcc   lna_top_open  fq={fq}
 .param lvc2    = 85.6p    $ the same for vc2
 .param lvc3    = 55.3p    $ the same for vc3, nearer the plane's last finger
 
-xswitch  en    iref  vb    vdd   vss   lna_switch
+xswitch  en    iref  vbs   vdd   vss   lna_switch
 xfeed    en    vb    vs    vcc   vdd   vss   lna_feed
 xcore    b1    b2    b3    c1    c2    c3    e1    e2    e3
 +        vc1   vc2   vc3   vb    vcc   vdd   vss   lna_core
@@ -50,6 +50,15 @@ lsc2     c2    nc2   {lcstrap}
 rsc2     nc2   pc2   {rcstrap + 2*3.14159265*fq*lcstrap/15}
 lsc3     c3    nc3   {lcstrap}
 rsc3     nc3   pc3   {rcstrap + 2*3.14159265*fq*lcstrap/15}
+
+* ------------------------------------------------------------------------------
+* Reference route
+* ------------------------------------------------------------------------------
+* The switch draws and extracts the route from the iref pin to its vb pin.
+* The wire on from there to the core's vb port lies between the blocks and no
+* script draws it, so it is budgeted: 0.5 ohm is about 90 um of 2 um TopMetal2
+* and lowers the iref headroom by 0.3 mV at slow_cold.
+rroute   vbs   vb    0.5
 
 * ------------------------------------------------------------------------------
 * Collector feeds
