@@ -46,7 +46,8 @@ PIXEL_BENCHES = {
 }
 FIGURES = BENCHES | PIXEL_BENCHES
 
-CELL_LABELS = {"lna_core": "core", "lna_det": "detector"}
+CELL_LABELS = {"lna_core": "core", "lna_switch": "switch", "lna_feed": "regulator", "lna_det": "detector"}
+DRAWN = ("lna_core", "lna_switch", "lna_feed")
 
 # The off bench runs at 85 C only, where the disabled-current row is set.
 # At -20 C it prints under 1 nA (0.86 nA at passives_fast), which signoff
@@ -278,7 +279,7 @@ def sim(arguments, out, signoff=SIGNOFF, timeout=TIMEOUT_S):
     return output
 
 
-def run_signoff(arguments, out, signoff=SIGNOFF, timeout=TIMEOUT_S, cells=("lna_core",)):
+def run_signoff(arguments, out, signoff=SIGNOFF, timeout=TIMEOUT_S, cells=DRAWN):
     """Run one signoff sim into out and return its values.csv, where a figure
     missing from values.csv fails the run."""
     out = Path(out)
@@ -349,8 +350,8 @@ def main(config=CONFIG, table=TABLE, run_dir=RUN_DIR, signoff=SIGNOFF, pixel=PIX
     try:
         crossings = read_toml(config).get("corner", [])
         pixel_crossings = read_toml(pixel).get("corner", [])
-        jobs = {bench: (config, ("lna_core",)) for bench in BENCHES}
-        jobs |= {bench: (pixel, ("lna_core", "lna_det")) for bench in PIXEL_BENCHES}
+        jobs = {bench: (config, DRAWN) for bench in BENCHES}
+        jobs |= {bench: (pixel, DRAWN + ("lna_det",)) for bench in PIXEL_BENCHES}
         rows = {name: rows_by_figure(load_config(name)["spec"]) for name in (config, pixel)}
     except RunError as error:
         raise SystemExit(str(error)) from None

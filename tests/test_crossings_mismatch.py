@@ -151,8 +151,9 @@ def test_missing_figure_is_a_failed_line(crossings, tmp_path):
 # Whole crossings job, with a stand-in for signoff
 # ------------------------------------------------------------------------------
 # The stand-in writes values.csv as signoff does, crashes on kick and never
-# gives mu_min.  It simulates the core extracted and the detector from its
-# schematic, and every cell from its schematic under --schematic.
+# gives mu_min.  It simulates the core, switch and regulator extracted and the
+# detector from its schematic, and every cell from its schematic under
+# --schematic.
 
 FAKE_SIGNOFF = textwrap.dedent("""\
     import argparse, csv, pathlib, sys
@@ -177,8 +178,10 @@ FAKE_SIGNOFF = textwrap.dedent("""\
     folder = pathlib.Path(arguments.out) / "spec"
     run = folder / arguments.bench / arguments.corner
     run.mkdir(parents=True)
-    cells = "" if arguments.schematic else "* lna_core, extracted by Magic\\n"
-    cells += ".subckt lna_core b1\\n.ends lna_core\\n"
+    cells = ""
+    for cell in ("lna_core", "lna_switch", "lna_feed"):
+        cells += "" if arguments.schematic else "* " + cell + ", extracted by Magic\\n"
+        cells += ".subckt " + cell + " x\\n.ends " + cell + "\\n"
     cells += ".subckt lna_det in\\n.ends lna_det\\n" if arguments.bench == "detect" else ""
     (run / "cells.spice").write_text(cells)
     with open(folder / "values.csv", "w", newline="") as stream:
@@ -228,8 +231,9 @@ def test_crossings_job_writes_every_line_and_fails(crossings, tmp_path):
     assert verdicts[("off", "idd_off_ua")] == "met"
     assert [verdicts[("detect", figure)] for figure in crossings.PIXEL_BENCHES["detect"]] == ["measured"] * 3
     assert "signoff exited with 3" in text
-    assert netlists.pop("detect") == "schematic, core extracted, detector schematic"
-    assert set(netlists.values()) == {"schematic, core extracted"}
+    drawn = "schematic, core extracted, switch extracted, regulator extracted"
+    assert netlists.pop("detect") == drawn + ", detector schematic"
+    assert set(netlists.values()) == {drawn}
 
 
 def test_one_crossing_and_bench(crossings, tmp_path):
@@ -239,7 +243,8 @@ def test_one_crossing_and_bench(crossings, tmp_path):
 
     assert status == 0
     assert [(line["crossing"], line["bench"]) for line in lines] == [("cold", "detect")] * 3
-    assert {line["netlist"] for line in lines} == {"schematic, core schematic, detector schematic"}
+    assert {line["netlist"] for line in lines} == {"schematic, core schematic, switch schematic, regulator schematic, "
+                                                   "detector schematic"}
     assert "--schematic" in text
 
 
@@ -485,7 +490,8 @@ FAKE_SAMPLER = textwrap.dedent("""\
                 folder.mkdir(parents=True, exist_ok=True)
                 with open(folder / "run.log", "a") as log:
                     log.write(f"{{row.figure}} = {{number}}.0\\n")
-                (folder / "cells.spice").write_text(".subckt lna_core b1\\n.ends lna_core\\n")
+                (folder / "cells.spice").write_text("".join(f".subckt {{cell}} x\\n.ends {{cell}}\\n"
+                                                            for cell in ("lna_core", "lna_switch", "lna_feed")))
                 listing.append(f"{{row.name}},{{corner}} sample {{number}},{{number}},{{row.unit}},schematic")
     (out / "spec" / "values.csv").write_text("\\n".join(listing) + "\\n")
 """)
