@@ -20,6 +20,8 @@ meas sp s21_min_db  min  s21db  from=130e9 to=150e9
 meas sp s11_max_db  max  s11db  from=130e9 to=150e9
 meas sp s21_140_db  find s21db  at=140e9
 meas sp mu_min_q140 min  mu     from=1e9   to=300e9
+meas sp mu_130_150_min min  mu     from=130e9 to=150e9
+.include measure/mu_band.spice
 .endc
 
 .include mu_segments.spice

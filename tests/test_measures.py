@@ -30,6 +30,27 @@ def two_port_mu(y, z0=50.0):
     return (1 - abs(s11) ** 2) / (abs(s22 - delta * np.conj(s11)) + abs(s12 * s21))
 
 
+def ladder_s(frequency, series_block, shunt_load, shunt=150.48, series=37.352, z0=50.0):
+    """S of a DC block, a pi attenuator and a shunt capacitor in cascade, one row per frequency."""
+    rows = []
+    for omega in 2 * np.pi * np.asarray(frequency):
+        chain = np.eye(2, dtype=complex)
+        for a, b, c in ((1, 1 / (1j * omega * series_block), 0), (1, 0, 1 / shunt), (1, series, 0),
+                        (1, 0, 1 / shunt + 1j * omega * shunt_load)):
+            chain = chain @ np.array([[a, b], [c, 1]])
+        (a, b), (c, d) = chain
+        total = a + b / z0 + c * z0 + d
+        rows.append([(a + b / z0 - c * z0 - d) / total, 2 * (a * d - b * c) / total, 2 / total,
+                     (-a + b / z0 - c * z0 + d) / total])
+    return np.array(rows)
+
+
+def s_mu(s):
+    s11, s12, s21, s22 = s.T
+    delta = s11 * s22 - s12 * s21
+    return (1 - abs(s11) ** 2) / (abs(s22 - delta * np.conj(s11)) + abs(s12 * s21))
+
+
 # ------------------------------------------------------------------------------
 # mu
 # ------------------------------------------------------------------------------
@@ -50,6 +71,55 @@ def test_mu_below_one_for_negative_output_resistance(tmp_path):
 def test_mu_without_s_parameters_fails(tmp_path):
     with pytest.raises(RuntimeError):
         run("mu_attenuator.sp", tmp_path, ANALYSIS="ac lin 5 1e9 5e9")
+
+
+# ------------------------------------------------------------------------------
+# mu inside the band
+# ------------------------------------------------------------------------------
+
+SP_SWEEP = "sp lin 300 1e9 300e9"
+SWEEP = np.linspace(1e9, 300e9, 300)
+
+
+def band_case(tmp_path, block, load, reverse=False, analysis=SP_SWEEP):
+    ports = ("p2", "p1") if reverse else ("p1", "p2")
+    return run("mu_band.sp", tmp_path, PORT_A=ports[0], PORT_B=ports[1], CBLOCK=block, CLOAD=load,
+               ANALYSIS=analysis)
+
+
+def test_mu_band_of_matched_attenuator_is_its_loss(tmp_path):
+    # A lossless element at port 1 leaves mu alone, so it stays 1/|S21|^2.
+    figures = band_case(tmp_path, "40f", "1a")
+    assert figures["mu_band_min"] == pytest.approx(10 ** 0.6, rel=2e-3)
+    assert 20 <= figures["mu_band_f_ghz"] <= 300
+
+
+@pytest.mark.parametrize("reverse, edge_ghz", [(False, 212.0), (True, 20.0)])
+def test_mu_band_min_lies_at_the_worse_band_edge(tmp_path, reverse, edge_ghz):
+    # The block makes S11 cross 0.9 near 20 GHz and the load makes S22 cross
+    # near 212 GHz.  Reversed, mu falls towards the low edge, not the high one.
+    s = ladder_s(SWEEP, 40e-15, 60e-15)
+    if reverse:
+        s = s[:, ::-1]
+    mu = s_mu(s)
+    inside = (abs(s[:, 0]) < 0.9) & (abs(s[:, 3]) < 0.9)
+    assert SWEEP[inside][[0, -1]] / 1e9 == pytest.approx([20.0, 212.0])
+
+    figures = band_case(tmp_path, "40f", "60f", reverse)
+    assert figures["mu_band_min"] == pytest.approx(mu[inside].min(), rel=1e-5)
+    assert figures["mu_band_f_ghz"] == pytest.approx(edge_ghz)
+    assert figures["mu_band_min"] > figures["mu_min"] + 0.03
+    assert figures["mu_min"] == pytest.approx(mu.min(), rel=1e-5)
+
+
+def test_mu_band_without_a_point_inside_fails(tmp_path):
+    with pytest.raises(RuntimeError, match="under 0.9"):
+        band_case(tmp_path, "1f", "60f")
+
+
+def test_mu_band_without_s_parameters_fails(tmp_path):
+    with pytest.raises(RuntimeError):
+        band_case(tmp_path, "40f", "60f", analysis="ac lin 300 1e9 300e9")
 
 
 # ------------------------------------------------------------------------------
