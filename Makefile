@@ -21,7 +21,7 @@ FEED_GDS := build/gds/lna_feed.gds
 DET_NETLIST := build/extracted/lna_det.spice
 OSDI     := build/model/lna.osdi
 
-.PHONY: gds extract model bench test signoff resolution pytest stage-gain cascade match plots layout-png \
+.PHONY: gds extract model bench test signoff resolution pytest stage-gain cascade match feedback plots layout-png \
         crossings mismatch compression duty-cycle det-budget pixel-video clean
 
 # ------------------------------------------------------------------------------
@@ -122,6 +122,10 @@ cascade: extract
 
 match: extract
 	$(PYTHON) design/tune_match.py --evaluations 800 --write
+
+# Feedback embeddings of stage 2 and their cascades (doc/feedback.csv)
+feedback: extract
+	$(PYTHON) design/feedback.py
 
 plots: extract layout-png
 	$(PYTHON) design/plots.py

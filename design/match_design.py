@@ -128,7 +128,7 @@ def main():
     parser.add_argument("--write", action="store_true", help="write the values into the match cells")
     arguments = parser.parse_args()
     core = tune_match.ROOT / "cells/lna_core.spice" if arguments.schematic else tune_match.EXTRACTED
-    if not core.exists():
+    if not arguments.ports and not core.exists():
         raise SystemExit(f"{core} is missing: run make gds and signoff extract first")
 
     if arguments.ports and len(arguments.ports) != 3:
