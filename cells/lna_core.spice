@@ -58,7 +58,7 @@ xrb3  vb   b3   vss  rppd  w=0.5u  l=9.35u  b=0
 * about +0.07 V at tt, and no longer follows the supply.  57 ohm (rsil) keeps
 * every vbc within +0.04 V to +0.11 V over 200 mismatch samples at
 * slow_cold and fast_hot, and all three are equal.  2 um wide, so each head
-* has six contacts for the 1.16 mA of a stage at fast_hot and three sigma.
+* has six contacts for the 1.11 mA of a stage at fast_hot and three sigma.
 xrc1  vcc  vc1  vss  rsil  w=2u    l=15.15u b=0
 xrc2  vcc  vc2  vss  rsil  w=2u    l=15.15u b=0
 xrc3  vcc  vc3  vss  rsil  w=2u    l=15.15u b=0

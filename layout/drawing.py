@@ -68,10 +68,10 @@ METAL_NAMES   = {1: "Metal1", 2: "Metal2", 3: "Metal3", 4: "Metal4", 5: "Metal5"
 CUT_NAMES     = {0: "Cont", 1: "Via1", 2: "Via2", 3: "Via3", 4: "Via4", 5: "TopVia1", 6: "TopVia2"}
 
 # Currents at fast_hot (ff, 1.32 V, 85 C), where every DC path carries most.
-# A stage runs at 0.82 mA there (bias bench), and at three sigma of its
-# mismatch against the replica, 14 % a sigma with the 6 ohm R_E (make
-# mismatch), at 1.16 mA.  The reference is 0.7 mA x 358.15 K / 300.15 K.
-STAGE_MA = 1.16
+# A stage runs at 0.82 mA there, and the largest mean plus three sigma of the
+# three stages over 200 mismatch samples is 1.106 mA (make mismatch,
+# doc/mismatch.csv).  The reference is 0.7 mA x 358.15 K / 300.15 K.
+STAGE_MA = 1.11
 IREF_MA  = 0.835
 
 

@@ -88,7 +88,7 @@ npn = pen.kit_cell("npn13G2")
 
 rb_cell  = pcell("rppd", w="0.5u", l="9.35u", b="0")
 re_cell  = pcell("rsil", w="2u", l="0.5u", b="0")
-rc_cell  = pcell("rsil", w="2u", l="15.15u", b="0")   # 2 um wide for six contacts a head at 1.16 mA
+rc_cell  = pcell("rsil", w="2u", l="15.15u", b="0")   # 2 um wide for six contacts a head at 1.11 mA
 cap_cell = pcell("cmim", w=f"{CAP_W}u", l=f"{CAP_L}u")
 
 # the PCell's TopMetal1 plate lies inside its MIM
