@@ -5,6 +5,7 @@
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import pya
@@ -14,6 +15,9 @@ ROOT    = Path(__file__).resolve().parents[1]
 BENCH   = ROOT / "benches" / "feed_alone.sp"
 GDS     = ROOT / "build" / "gds" / "lna_feed.gds"
 DENSITY = ROOT / "build" / "gds" / "lna_feed.density"
+
+sys.path.insert(0, str(ROOT / "layout"))
+from drawing import STAGE_MA  # noqa: E402
 
 # vcc steps to its first level at 20 ns and ramps to the second over the
 # window (100 to 200 ns); the load resistor sets i(vmeter).
@@ -116,4 +120,4 @@ def test_density_table_holds_the_three_stages():
     uses = [float(line.split()[-2]) for line in rows]
     assert rows and max(uses) <= 100
     drain = next(line for line in rows if line.startswith("pass drain Via1"))
-    assert float(drain.split()[3]) == pytest.approx(3.48, abs=0.005)
+    assert float(drain.split()[3]) == pytest.approx(3 * STAGE_MA, abs=0.005)
