@@ -134,6 +134,8 @@ plots: extract layout-png
 layout-png: gds
 	$(KLAYOUT) -r design/layout_png.py -rd gds=$(GDS) -rd png=doc/img/lna_core_layout.png
 	$(KLAYOUT) -r design/layout_png.py -rd gds=$(DET_GDS) -rd png=doc/img/lna_det_layout.png -rd size=240x560
+	$(KLAYOUT) -r design/layout_png.py -rd gds=$(SWITCH_GDS) -rd png=doc/img/lna_switch_layout.png -rd size=640x200
+	$(KLAYOUT) -r design/layout_png.py -rd gds=$(FEED_GDS) -rd png=doc/img/lna_feed_layout.png -rd size=600x400
 
 crossings: gds
 	$(PYTHON) design/crossings.py
