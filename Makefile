@@ -11,7 +11,11 @@ BENCHES  := sp_on sp_off noise wake off bias kick feed_loop model
 PIXEL_BENCHES := det_s11 detect video pixel_off det_bias pixel_sp
 PYTHON   ?= python3
 PDK_ROOT ?= /opt/pdk
-KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+# The kit's PCell library writes and removes a fixed file in the temporary
+# folder while it loads, so two layout scripts at once (a fault's rebuilds)
+# each get a folder of their own.
+KLAYOUT   = mkdir -p build/tmp && TMPDIR=$$(mktemp -d -p build/tmp) \
+            KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 GDS      := build/gds/lna_core.gds
 DET_GDS  := build/gds/lna_det.gds
@@ -83,14 +87,18 @@ bench: gds
 	pixel=$${PIPESTATUS[0]}; \
 	signoff sim $(DET) det_current --corner tt --out build/bench/det 2>&1 | tee build/bench/det.log; \
 	det=$${PIPESTATUS[0]}; \
-	rows=$$(grep -h '^row ' build/bench/lna.log build/bench/core.log build/bench/pixel.log build/bench/det.log); \
+	signoff sim signoff/lna_switch.toml switch_leak switch_drop --corner tt --out build/bench/switch 2>&1 | tee build/bench/switch.log; \
+	switch=$${PIPESTATUS[0]}; \
+	signoff sim signoff/lna_feed.toml feed_alone --corner tt --out build/bench/feed 2>&1 | tee build/bench/feed.log; \
+	feed=$${PIPESTATUS[0]}; \
+	rows=$$(grep -h '^row ' build/bench/lna.log build/bench/core.log build/bench/pixel.log build/bench/det.log build/bench/switch.log build/bench/feed.log); \
 	met=$$(grep -c ', met' <<< "$$rows"); \
 	missed=$$(grep -c ', missed' <<< "$$rows"); \
 	measured=$$(grep -c ', measured' <<< "$$rows"); \
 	unmeasured=$$(grep -c ', not measured' <<< "$$rows"); \
 	other=$$(grep -vc ', met\|, missed\|, measured\|, not measured' <<< "$$rows"); \
 	echo "main job at tt: $$met rows met, $$missed missed, $$measured reported, $$unmeasured not measured"; \
-	test $$lna -le 1 -a $$core -le 1 -a $$pixel -le 1 -a $$det -le 1 -a $$unmeasured -eq 0 -a $$other -eq 0 -a $$((met + missed)) -gt 0
+	test $$lna -le 1 -a $$core -le 1 -a $$pixel -le 1 -a $$det -le 1 -a $$switch -le 1 -a $$feed -le 1 -a $$unmeasured -eq 0 -a $$other -eq 0 -a $$((met + missed)) -gt 0
 
 # ------------------------------------------------------------------------------
 # Tests, as run in CI

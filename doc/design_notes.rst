@@ -848,3 +848,111 @@ switch), because its series device is the macro's 1000 um switch, sized for
 0.7 mA of iref and not for the detector's 50 uA. The rest is the macro's
 own 1.10 uA. The switch is used as it is, and the margin of 0.17 uA is
 stated in the datasheet.
+
+8. Drawn bias blocks and the headroom margin
+============================================
+
+The notes below were met while the bias was re-centred for the reference's
+headroom and the switch and feed regulator were drawn. The figures come from
+``signoff sim signoff/lna.toml BENCH --corner CORNER`` (or the block's own
+configuration) on the extracted blocks, unless a note names the schematic.
+
+8.1 Headroom levers
+-------------------
+
+The iref headroom read 0.1508 V at slow_cold against the 0.15 V row, and
+the route from the pin to vb was in no netlist. The levers were priced on
+scratch copies of the schematic core with a 1.5 ohm route (bias, noise and
+sp_on with ``--schematic``). Halving both copies of R_B gave 2.5 mV but cost
+0.24 dB of S21 and 0.11 dB of noise figure at tt, because R_B loads each
+base. R_E at 15, 12, 10 and 6 ohm gave 3.0, 4.6, 5.8 and 7.9 mV, at a cost
+of 0.04 dB of S21 and 0.007 dB of noise figure for 6 ohm and about a sixth
+more stage-current mismatch. A wider series switch had already been tried
+(doc/attempts/iref_headroom.rst) and leaks too much for the pixel, which
+carries two switches. R_E became 6 ohm (rsil 2 um by 0.5 um, its least
+length) and R_B was kept.
+
+8.2 Replica emitter shorted to vb
+---------------------------------
+
+The shorter R_E moved its inner head 4 um to the right, and the replica's
+Metal5 run from its emitter farm to that head then crossed the Metal5 column
+that fed C_B from the vb rail. LVS found the replica's emitter on vb. The
+C_B feed now runs down on Metal2 under the run and steps up to the plate's
+edge below R_E.
+
+8.3 R_C heads over the contact limit
+------------------------------------
+
+The current-density table of layout/lna_core.py stopped the build: each head
+of the 1 um wide R_C has one 0.86 um Cont bar, counted as three contacts,
+and 1.16 mA a stage at fast_hot and three sigma is 129 % of the 0.3 mA a
+contact of the SG13G2 Process Specification, section 2.15. R_C is now 2 um
+by 15.15 um (six contacts a head, 64 %), the same 57 ohm at tt on the kit's
+model. Its wider heads hold ten cuts a level where the old ones held two,
+so about 12 ohm of cuts left the collector feed and every vbc fell by 7 to
+10 mV (to +0.053 V at slow_cold), which the window of -0.15 V to +0.3 V
+leaves untouched.
+
+8.4 Switch drawing
+------------------
+
+The kit's MOS PCells draw source and drain Metal1 0.16 um wide, because
+SG13G2 needs no Metal1 enclosure of Cont, and a Via1 does not fit on it, so
+every row of layout/lna_switch.py is widened to 0.26 um. The pmos PCell
+draws its pins on the drawing layers as well, and the row finder counted
+four rows for one finger until the shapes were merged. Where the NWell tap
+column met the tap row, the contact arrays merged into what the deck reads
+as a contact bar. The iref and vb plates need 0.6 um apart from Metal2 to
+Metal5 (Mn.f) and 5 um on TopMetal2 (TM2.bR), which the clean drawing
+passed at 2 um but the width-slip copy did not. The first estimate of the
+route (0.14 ohm) counted too little of each row's Metal1 and was 45 % under
+the extraction, and counting half a finger a row gives 0.21 ohm against
+0.26 ohm extracted. The pull-down carries no DC current but discharges C_B
+at up to 1.4 mA at fast_hot, so its rows were widened to 1.6 um.
+
+8.5 Feed regulator drawing
+--------------------------
+
+The kit's MOS PCells leave the gates of a multi-finger device apart, so
+layout/lna_feed.py draws the poly bars itself, 0.18 um off the other net's
+finger ends. The first drawing put every riser at the left edge, which
+loaded nsf (the sense follower's output, inside the loop) with 50 fF and
+cost 4.5 degrees of phase margin at fast_hot (54.7 against 59.2 degrees on
+the schematic), 3.8 of them through nsf. Each riser now sits at the median of its
+net's taps, with the mirror over the input pair and the followers beside it,
+nsf carries 17 fF and n1 10 fF, and the margin is 57.6 degrees.
+
+8.6 Wire between the switch and the core
+----------------------------------------
+
+The review of the re-centred bias found that removing the route budget once
+the switch was drawn would leave the wire from the switch's vb pin to the
+core's vb port in no netlist, because lna_top is never drawn. At 0.59 mA,
+4.6 ohm there would use up the margin over 0.155 V. lna_top keeps 0.5 ohm
+for that wire (about 90 um of 2 um TopMetal2), and the switch's extraction
+covers the rest of the route.
+
+8.7 Compression transient stalled on the extracted regulator
+------------------------------------------------------------
+
+With lna_feed's wire resistance extracted into the macro's benches, the
+model bench's compression transient (KLU, trapezoidal steps) stopped with a
+timestep too small at tt (at 99 ps, after 7 minutes) and at slow_cold (at
+3 ps), with stage 3 or 2 named; fast_hot passed. Scratch runs of its first
+52 cycles passed in 3 to 10 s with the regulator's schematic, in 13 s with
+its capacitance only, and in 18 s without KLU; with Gear steps and KLU the
+45 mV run stalled at 2.9 ns instead. The regulator's wire resistance lies
+inside its loop, and bias, feed_loop and wake moved by 0.2 degrees or less
+without it, so the macro's benches take lna_feed's capacitance only, and
+signoff/lna_feed.toml still judges the block with its resistance.
+
+8.8 Two fault builds at once
+----------------------------
+
+The first whole run of signoff/lna.toml with both drawn blocks failed its
+faults check: feed_miller_missing's rebuild stopped in the kit's PCell
+library with /tmp/bondpad_code_pre.py missing. The library writes and
+removes that fixed file while it loads, and switch_width_slip's rebuild was
+loading it at the same moment in its own copy. The Makefile now runs every
+layout script with a temporary folder of its own under build/tmp.
