@@ -139,7 +139,7 @@ def main(arguments=None):
               "estimates from .noise and the S-parameters, because ngspice has no periodic noise analysis",
               f"integration {1e3 * TAU_S:g} ms, scene {T_SCENE:g} K, cascades of one to three macros taken as G^n",
               "netlist is signoff's word for the runs, schematic while any cell of a bench has no layout; "
-              "the core and the detector are extracted, the switches, feed regulator and networks are schematics"]
+              "the core, the switches, the feed regulator and the detector are extracted, the networks are schematics"]
     crossings.write_table(options.table, lines, header, COLUMNS)
 
     print(f"{'corner':<10} {'macros':>6} {'macro K':>9} {'detector K':>11} {'total K':>9}  netlist")

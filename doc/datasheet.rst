@@ -17,9 +17,11 @@ whatever the supply. An sg13_lv switch network opens the reference path,
 pulls the bases low and turns the regulator off when en is low, and the
 macro wakes within 50 ns.
 
-The core (four HBTs, their bias resistors and every capacitor) is drawn by
-layout/lna_core.py and extracted. The matching networks lie outside the
-drawn core and are modelled as lumped lines and inductors with a Q of 15.
+The core (four HBTs, their bias resistors and every capacitor), the bias
+switch and the feed regulator are drawn by layout/lna_core.py,
+lna_switch.py and lna_feed.py and extracted into every bench. The matching
+networks lie outside the drawn blocks and are modelled as lumped lines and
+inductors with a Q of 15.
 A Verilog-A model (model/lna.va) is fitted to the transistors at each corner.
 The imager's pixel, the macro followed by a drawn square-law detector, is
 described in section 10.
@@ -72,18 +74,18 @@ The macro has the pins below. Voltages are with respect to vss.
      - 1.2 V CMOS, high enables, low powers down
 
 The iref pin sits at vb, the replica's collector, plus the drop of the
-series switch, 0.89 V at tt and 0.93 V at slow_cold (bias bench of the run
-named in section 5, extracted core). With mismatch it can stand 0.137 V
-below the vdd node at slow_cold (least of 200 samples, section 7), so the
-reference source must deliver its current with 0.135 V of headroom at
-1.08 V. The source must be powered from the macro's vdd and must never
+series switch and of the route to vb, 0.88 V at tt and 0.92 V at slow_cold
+(bias bench of the run named in section 5, extracted blocks). With mismatch
+it can stand 0.1456 V below the vdd node at slow_cold (least of 200
+samples, section 7), so the reference source must deliver its current with
+0.145 V of headroom at 1.08 V. The source must be powered from the macro's vdd and must never
 drive the pin above it. When the macro is disabled the pin rises to vdd,
 and the source must then stop without harm.
 
 The core's ports lie on its top edge as TopMetal2 pads, 2 um wide with 2 um
 between them, in the order below from left to right. The gaps are those that
-``make gds`` prints from the drawn layout. The core is 96 um by 218 um
-(20904 um2, ``signoff run signoff/lna_core.toml`` in the run named in
+``make gds`` prints from the drawn layout. The core is 96 um by 226 um
+(21686 um2, ``signoff run signoff/lna_core.toml`` in the run named in
 section 5).
 
 .. list-table::
@@ -156,15 +158,15 @@ named in section 5 (row iref_delivered), and within 1 % at every crossing
 5. Electrical characteristics
 =============================
 
-The table below gives the figures of one run of ``make test`` (through
-``.ci/run``, in a clean clone of commit 715b40c; section 12) for ``signoff
-run signoff/lna.toml``, verdict SIGNOFF OPEN, and ``signoff run
-signoff/lna_core.toml``, verdict SIGNOFF PASS. Every
-transistor figure comes from the drawn and extracted core, with the switch,
-the feed regulator, the match networks and the bench circuits as
-schematics, because they are never drawn. signoff labels such runs
-"schematic" as soon as one block is. Figures marked "model" come from the
-Verilog-A model of the same run, and "bench" from the bench reference.
+The table below gives the figures of ``signoff run signoff/lna.toml -j 4``
+and ``signoff run signoff/lna_core.toml`` (SIGNOFF PASS) in a clean clone
+of commit b9a4c60 (section 12). Every
+transistor figure comes from the drawn and extracted core, bias switch and
+feed regulator (the regulator with its capacitance only, its wire
+resistance lying inside its loop), with the match networks and the bench
+circuits as schematics, because they are never drawn. signoff labels such
+runs "schematic" as soon as one block is. Figures marked "model" come from
+the Verilog-A model of the same run, and "bench" from the bench reference.
 
 .. list-table::
    :header-rows: 1
@@ -177,39 +179,57 @@ Verilog-A model of the same run, and "bench" from the bench reference.
      - Source
    * - S21 at 140 GHz
      - at least 15 dB at tt
-     - 12.45 dB
-     - 9.02 dB
-     - 15.97 dB
+     - 12.48 dB
+     - 9.04 dB
+     - 16.01 dB
      - extracted
    * - S21, least from 130 to 150 GHz
      - at least 12 dB
-     - 10.30 dB
-     - 7.08 dB
-     - 13.59 dB
+     - 10.33 dB
+     - 7.10 dB
+     - 13.64 dB
      - extracted
    * - S11, greatest from 130 to 150 GHz
      - at most -7 dB
-     - -14.03 dB
-     - -14.25 dB
-     - -12.39 dB
+     - -13.98 dB
+     - -14.22 dB
+     - -12.30 dB
      - extracted
    * - Noise figure at 140 GHz
      - at most 10 dB
      - 6.92 dB
      - 7.36 dB
-     - 6.61 dB
+     - 6.60 dB
      - extracted
    * - mu, least from 1 to 300 GHz, enabled
      - above 1
-     - 1.000038
-     - 1.000040
-     - 1.000036
+     - 1.000041
+     - 1.000044
+     - 1.000039
      - extracted
    * - mu, least from 1 to 300 GHz, disabled
      - above 1
-     - 1.000042
+     - 1.000046
+     - 1.000048
      - 1.000044
-     - 1.000040
+     - extracted
+   * - mu, least where abs(S11) and abs(S22) are under 0.9, enabled
+     - reported
+     - 1.111 at 266 GHz
+     - 1.110 at 270 GHz
+     - 1.111 at 263 GHz
+     - extracted
+   * - mu, least where abs(S11) and abs(S22) are under 0.9, disabled
+     - reported
+     - 1.113 at 202 GHz
+     - 1.111 at 95 GHz
+     - 1.113 at 105 GHz
+     - extracted
+   * - mu, least from 130 to 150 GHz, enabled and disabled
+     - reported
+     - 3.44, 1.71
+     - 3.44, 1.96
+     - 3.30, 1.50
      - extracted
    * - DC power, settled
      - at most 4 mW at tt
@@ -219,51 +239,51 @@ Verilog-A model of the same run, and "bench" from the bench reference.
      - extracted
    * - Supply current error 50 ns after enable
      - at most 2 %
-     - 0.078 %
-     - 0.090 %
-     - 0.088 %
+     - 0.079 %
+     - 0.096 %
+     - 0.091 %
      - extracted
    * - Supply current error 50 ns after enable, ss, 1.32 V, -20 C (own row)
      - at most 2 %
-     - 
-     - 0.25 %
-     - 
+     -  
+     - 0.17 %
+     -  
      - extracted
    * - Supply current, disabled, at 85 C
      - at most 2 uA
-     - 0.28 uA
+     - 0.27 uA
      - 0.07 uA
-     - 1.10 uA
+     - 1.09 uA
      - extracted
    * - Stage currents
-     - 
+     -  
      - 689 to 691 uA
      - 581 to 583 uA
-     - 822 to 824 uA
+     - 821 to 824 uA
      - extracted
    * - Reference current against 0.7 mA x T / 300.15 K (own row)
      - within 1 %
      - -0.000 %
-     - -0.004 %
+     - -0.002 %
      - -0.000 %
      - bench
    * - vdd node less the iref pin (own row)
      - at least 0.15 V
-     - 0.307 V
-     - 0.151 V
-     - 0.474 V
+     - 0.316 V
+     - 0.158 V
+     - 0.485 V
      - extracted
    * - Base-collector voltage, stages 1, 2, 3 (own rows)
      - -0.15 V to 0.3 V
-     - +0.068, +0.068, +0.068 V
-     - +0.060, +0.060, +0.060 V
-     - +0.079, +0.079, +0.079 V
+     - +0.059, +0.059, +0.059 V
+     - +0.053, +0.053, +0.053 V
+     - +0.069, +0.069, +0.069 V
      - extracted
    * - Feed regulator phase margin (own row)
      - at least 45 degrees
-     - 63.2 degrees
-     - 70.6 degrees
-     - 59.6 degrees
+     - 61.3 degrees
+     - 68.4 degrees
+     - 57.8 degrees
      - extracted
    * - Kick response, late over early peak (own row)
      - at most 0.25
@@ -274,53 +294,167 @@ Verilog-A model of the same run, and "bench" from the bench reference.
    * - Model S21 at 140 GHz against the transistors
      - within 0.5 dB
      - 0.003 dB
-     - 0.001 dB
+     - 0.000 dB
      - 0.002 dB
      - model
 
 The specification bounds the DC power at tt only. At fast_hot the supply is
 10 % higher and the PTAT reference 19 % higher than at tt, so the power is
-4.51 mW. The core alone, with vcc tied to vdd, draws 3.39 mW at tt on its
+4.51 mW. The core alone, with vcc tied to vdd, draws 3.40 mW at tt on its
 own power bench (signoff/lna_core.toml). The stage currents run within 2 %
 of the reference current (design notes, section 5.1).
+
+The locked mu rows take the least mu from 1 to 300 GHz, which lies at the
+low end of the sweep, where the DC blocks reflect almost everything and mu
+tends to 1 for any passive two-port. The stability margin is therefore
+also given as the least mu where both abs(S11) and abs(S22) are under 0.9.
+That figure is about 1/0.9 at every corner, because the least lies where
+abs(S22) just reaches 0.9 while abs(S12 S21) is small, so the least mu
+from 130 to 150 GHz is given as well.
 
 5.1 Collector feed regulator
 ----------------------------
 
 lna_feed holds vcc at vb with two matched NMOS source followers into an
 NMOS pair with a PMOS mirror load, and a 300 um by 0.13 um sg13_lv PMOS pass
-device from vdd, compensated by 0.6 pF from its gate to vcc. Its bias comes
-from vdd through rhigh. With en low the pass device is fully on, so vcc
-stands at vdd, and the followers, pair and bias carry no current. The table
-below gives its loop on the macro's own load (feed_loop bench, loop broken
-at the sense input) in the run named above.
+device from vdd, compensated by 0.6 pF (a 20 um square cap_cmim) from its
+gate to vcc. Its bias comes from vdd through rhigh. With en low the pass
+device is fully on, so vcc stands at vdd, and the followers, pair and bias
+carry no current. It is drawn by layout/lna_feed.py: the followers, the
+input pair and the mirror load are each a common-centroid pair between
+dummies, the tail and the follower sinks stand in one row with the bias
+device, and the pass device is one 30-finger array with 2.4 um vdd and vcc
+straps up to TopMetal2. Its sense input vs has its own wire and pin, and
+lna_top joins it to vcc at the core's vcc port. The table below gives its
+loop on the macro's own load (feed_loop bench, loop broken at the sense
+input) in the run named in section 5, and its offset on a bench load alone
+(``signoff run signoff/lna_feed.toml``, extracted with wire resistance,
+vs tied to vcc at a load of three stage currents).
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
+     - Limit
      - tt
      - slow_cold
      - fast_hot
    * - Loop gain at 1 kHz
-     - 48.6 dB
-     - 40.7 dB
-     - 51.3 dB
+     -
+     - 49.0 dB
+     - 41.6 dB
+     - 51.7 dB
    * - Unity-gain frequency
+     -
      - 43 MHz
-     - 27 MHz
+     - 28 MHz
      - 54 MHz
-   * - Phase margin
-     - 63.2 degrees
-     - 70.6 degrees
-     - 59.6 degrees
+   * - Phase margin (own row)
+     - at least 45 degrees
+     - 61.3 degrees
+     - 68.4 degrees
+     - 57.8 degrees
+   * - vcc less vb, regulator alone (own row)
+     - within 20 mV
+     - +0.55 mV
+     - -4.85 mV
+     - +5.34 mV
+
+5.2 Bias switch
+---------------
+
+lna_switch is drawn by layout/lna_switch.py. The series switch is one
+100-finger sg13_lv PMOS array, 1000 um by 0.2 um, with iref on plates from
+Metal2 to TopMetal2 over one half of the array and vb on plates over the
+other half, so the route from the iref pin through the switch to its vb pin
+is extracted (0.26 ohm beside the channel). The pull-down and the inverter
+stand in a column at its left end. lna_top adds 0.5 ohm for the wire from
+the switch's vb pin to the core's vb port, which lies between the blocks.
+The table below gives the switch alone (``signoff run
+signoff/lna_switch.toml``, extracted, the bench reference on iref and a
+copy of the replica on vb).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Supply current, disabled, 85 C (own row)
+     - at most 0.8 uA
+     - 0.17 uA
+     - 0.04 uA
+     - 0.74 uA
+   * - Drop from iref to vb at the reference current (own row at slow_cold)
+     - at most 4 mV at slow_cold
+     - 4.43 mV
+     - 3.43 mV
+     - 5.62 mV
+
+5.3 Drawn blocks and current density
+------------------------------------
+
+Every block but the lumped networks is drawn by a script, checked by the
+kit's DRC and by LVS, and simulated extracted in every bench. The table
+below gives each drawn block (``make gds`` and ``signoff run`` on its own
+configuration, in the run named in section 5).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Script
+     - Size
+     - Area
+     - Most used DC path at fast_hot
+   * - lna_core
+     - layout/lna_core.py
+     - 96.0 um by 225.9 um
+     - 21686 um2
+     - R_C and R_E head contacts, 62 %
+   * - lna_switch
+     - layout/lna_switch.py
+     - 64.2 um by 19.5 um
+     - 1252 um2
+     - pull-down Metal1 rows at their discharge peak, 87 %
+   * - lna_feed
+     - layout/lna_feed.py
+     - 59.8 um by 39.7 um
+     - 2375 um2
+     - vdd strap of the pass device, Metal2 to Metal5, 73 %
+   * - lna_det
+     - layout/lna_det.py
+     - 37.7 um by 87.5 um
+     - 3297 um2
+     - collector jogs, Metal3, 8 %
+
+Each script prints every DC path of its block with its current at
+fast_hot, its current per cut and per micrometre of metal, and the limit
+at 85 C, and stops before writing its GDS if a path is over it
+(build/gds/CELL.density). The limits are those of the SG13G2 Process
+Specification, section 2.15 (Maximum Current Densities), rated for 11 years
+at 105 C: 1 mA/um on Metal1, 2 mA/um on Metal2 to Metal5, 15 and 16 mA/um
+on the top metals, 0.3 mA a contact, 0.4 mA a via up to Via4, 1.4 mA a
+TopVia1 and 10 mA a TopVia2. The kit's layout rules give no current limits.
+A resistor's head is one bar of Cont and is counted as the 0.16 um contacts
+that fit along it. A stage is taken at 1.11 mA, its mean plus three sigma
+at fast_hot (section 7), the reference at 0.835 mA, and each detector
+branch at 0.085 mA.
 
 6. Curves
 =========
 
-The pictures are regenerated by ``make plots``, from sp_on, noise and wake
-on the extracted core, from the model bench, from the compression records,
-and from the built GDS.
+The curves are drawn by ``make plots`` from sp_on, noise and wake on the
+extracted core, from the model bench and from the compression records. They
+were last drawn on commit d1fdd01, before the bias was re-centred and the
+switch and regulator were drawn, and ``make plots`` was not run again
+because it repeats the model bench and the compression records (section
+9). The figures of section 5 move by 0.04 dB or less in S21 and noise
+figure since then. The
+layout pictures are drawn by ``make layout-png`` from the GDS of commit
+0fb712b.
 
 .. image:: img/sparameters.png
 
@@ -345,16 +479,28 @@ C_E, C_C, C_B and the vdd bypass as strips behind it.
 
 .. image:: img/lna_core_layout.png
 
+The switch is one 100-finger array under its iref and vb plates, with the
+pull-down and the inverter at its left end.
+
+.. image:: img/lna_switch_layout.png
+
+The regulator holds its matched pairs in three rows on the left and the pass
+device and the Miller capacitor on the right.
+
+.. image:: img/lna_feed_layout.png
+
 7. Mismatch and crossings
 =========================
 
-The mismatch run (``make mismatch``, fixed seeds, extracted core,
-doc/mismatch.csv) gives the spread below: 20 samples of the gain, noise and
-power at tt, and 200 samples of the bias at slow_cold and fast_hot, where
-the base-collector voltage and the iref headroom are judged at mean plus
-and minus three sigma. Bias currents are untrimmed. The stage currents'
-sigma over mean at tt is 10.8 %, 12.3 % and 12.3 % in the run named in
-section 5.
+The mismatch run (``make mismatch`` on commit e5e209f, 4983 s, fixed seeds,
+core, switch and feed regulator extracted, doc/mismatch.csv) gives the
+spread below: 20 samples of the gain and noise and 200 of the power at tt,
+and 200 samples of the bias at slow_cold and fast_hot, where the
+base-collector voltage and the iref headroom are judged at mean plus and
+minus three sigma. Bias currents are untrimmed. Both this run and the
+crossings run took the feed regulator with its wire resistance extracted,
+as commit e5e209f did, and the sp benches of the working tree already
+printed mu_band_min (commit 87cc52e), which moves no other figure.
 
 .. list-table::
    :header-rows: 1
@@ -369,87 +515,112 @@ section 5.
    * - S21 at 140 GHz
      - tt
      - 20
-     - 12.34 dB
-     - 0.48 dB
-     - 11.63 dB to 13.18 dB
-     - 10.91 dB to 13.78 dB
+     - 12.14 dB
+     - 0.35 dB
+     - 11.45 dB to 12.76 dB
+     - 11.11 dB to 13.18 dB
    * - Noise figure at 140 GHz
      - tt
      - 20
-     - 6.88 dB
-     - 0.20 dB
-     - 6.55 dB to 7.21 dB
-     - 6.27 dB to 7.49 dB
+     - 6.89 dB
+     - 0.23 dB
+     - 6.39 dB to 7.36 dB
+     - 6.20 dB to 7.59 dB
    * - DC power
      - tt
-     - 20
-     - 3.48 mW
-     - 0.26 mW
-     - 3.05 mW to 4.02 mW
-     - 2.69 mW to 4.27 mW
+     - 200
+     - 3.40 mW
+     - 0.22 mW
+     - 2.87 mW to 4.06 mW
+     - 2.75 mW to 4.06 mW
    * - vdd node less the iref pin
      - slow_cold
      - 200
-     - 0.1506 V
-     - 5.0 mV
-     - 0.1367 V to 0.1613 V
-     - 0.1356 V to 0.1657 V
+     - 0.1585 V
+     - 4.6 mV
+     - 0.1456 V to 0.1704 V
+     - 0.1446 V to 0.1724 V
    * - Base-collector voltage, stage 1
      - slow_cold
      - 200
-     - 0.0600 V
-     - 6.8 mV
-     - 0.0422 V to 0.0803 V
-     - 0.0395 V to 0.0806 V
+     - 0.0524 V
+     - 6.2 mV
+     - 0.0394 V to 0.0684 V
+     - 0.0338 V to 0.0709 V
    * - Base-collector voltage, stage 2
      - slow_cold
      - 200
-     - 0.0599 V
-     - 6.7 mV
-     - 0.0435 V to 0.0794 V
-     - 0.0397 V to 0.0801 V
+     - 0.0525 V
+     - 5.9 mV
+     - 0.0387 V to 0.0689 V
+     - 0.0347 V to 0.0702 V
    * - Base-collector voltage, stage 3
      - slow_cold
      - 200
-     - 0.0602 V
-     - 6.7 mV
-     - 0.0453 V to 0.0848 V
-     - 0.0402 V to 0.0802 V
+     - 0.0531 V
+     - 6.3 mV
+     - 0.0337 V to 0.0697 V
+     - 0.0342 V to 0.0720 V
    * - Base-collector voltage, stage 1
      - fast_hot
      - 200
-     - 0.0791 V
-     - 9.1 mV
-     - 0.0541 V to 0.1048 V
-     - 0.0519 V to 0.1063 V
+     - 0.0685 V
+     - 8.5 mV
+     - 0.0489 V to 0.0909 V
+     - 0.0429 V to 0.0940 V
    * - Base-collector voltage, stage 2
      - fast_hot
      - 200
-     - 0.0790 V
+     - 0.0687 V
+     - 8.2 mV
+     - 0.0497 V to 0.0921 V
+     - 0.0442 V to 0.0932 V
+   * - Base-collector voltage, stage 3
+     - fast_hot
+     - 200
+     - 0.0696 V
      - 8.9 mV
-     - 0.0542 V to 0.1046 V
-     - 0.0524 V to 0.1056 V
-   * - Base-collector voltage, stage 3
+     - 0.0426 V to 0.0925 V
+     - 0.0430 V to 0.0962 V
+   * - Collector current, stage 1
      - fast_hot
      - 200
-     - 0.0794 V
-     - 8.8 mV
-     - 0.0582 V to 0.1116 V
-     - 0.0529 V to 0.1059 V
+     - 817 uA
+     - 86.4 uA
+     - 575 uA to 1055 uA
+     - 558 uA to 1076 uA
+   * - Collector current, stage 2
+     - fast_hot
+     - 200
+     - 820 uA
+     - 82.6 uA
+     - 630 uA to 1047 uA
+     - 572 uA to 1068 uA
+   * - Collector current, stage 3
+     - fast_hot
+     - 200
+     - 827 uA
+     - 92.9 uA
+     - 584 uA to 1069 uA
+     - 548 uA to 1106 uA
+
 
 Every base-collector voltage holds the -0.15 V to +0.3 V window at three
-sigma with more than 0.19 V to spare. The iref headroom at three sigma is
-0.136 V against 0.15 V, listed in section 11. The power's mean over the
-samples is 3.48 mW against 3.41 mW nominal, and the nominal plus two sigma
-is 3.94 mW. One of the 20 samples draws 4.02 mW, just above the 4 mW that
-the specification sets for the nominal part.
+sigma with more than 0.18 V to spare. The iref headroom at three sigma is
+0.1446 V against 0.15 V, listed in section 11. The power's mean plus two
+sigma is 3.84 mW, and one of the 200 samples draws more than 4 mW
+(4.06 mW), against the 4 mW that the specification sets for the nominal
+part. The stage currents at fast_hot reach 1.106 mA at mean plus three
+sigma, which the current-density tables of section 5.3 take as 1.11 mA.
 
-The crossings run (``make crossings``, extracted core, doc/crossings.csv)
-runs every bench at the six crossings below. The S21 band row misses 12 dB
-at four of them, as it does at slow_cold and tt, and is listed in section
-11. Every other bounded figure (S11, noise figure, mu, wake, disabled
-current, iref headroom, reference current, base-collector window, feed
-regulator phase margin, kick) holds at every crossing.
+The crossings run (``make crossings`` on commit e5e209f, 4364 s, core,
+switch, feed regulator and detector extracted, doc/crossings.csv) runs every
+bench at the six crossings below. The S21 band row misses 12 dB at four of
+them, as it does at slow_cold and tt, and is listed in section 11. Every
+other bounded figure (S11, noise figure, mu, wake, disabled current, iref
+headroom, reference current, base-collector window, feed regulator phase
+margin, kick) holds at every crossing. The iref headroom is least at
+passives_fast, 0.1593 V.
 
 .. list-table::
    :header-rows: 1
@@ -462,54 +633,61 @@ regulator phase margin, kick) holds at every crossing.
      - Noise figure
      - DC power
      - Feed phase margin
+     - iref headroom
    * - slow_cold_high
      - ss, all wcs
      - 1.32 V, -20 C
-     - 9.03 dB
-     - 7.10 dB
+     - 9.05 dB
+     - 7.11 dB
      - 7.36 dB
      - 3.16 mW
-     - 63.6 degrees
+     - 61.8 degrees
+     - 0.3977 V
    * - fast_hot_low
      - ff, all bcs
      - 1.08 V, 85 C
-     - 15.96 dB
-     - 13.58 dB
-     - 6.61 dB
+     - 16.00 dB
+     - 13.63 dB
+     - 6.60 dB
      - 3.66 mW
-     - 64.3 degrees
+     - 61.8 degrees
+     - 0.2452 V
    * - hbt_wcs_hot_low
      - tt, HBT wcs
      - 1.08 V, 85 C
-     - 5.31 dB
-     - 3.75 dB
-     - 9.76 dB
+     - 5.35 dB
+     - 3.80 dB
+     - 9.75 dB
      - 3.62 mW
-     - 69.5 degrees
+     - 67.0 degrees
+     - 0.2049 V
    * - hbt_wcs_hot_high
      - tt, HBT wcs
      - 1.32 V, 85 C
-     - 5.32 dB
-     - 3.77 dB
-     - 9.76 dB
+     - 5.37 dB
+     - 3.81 dB
+     - 9.75 dB
      - 4.45 mW
-     - 63.5 degrees
+     - 61.7 degrees
+     - 0.4442 V
    * - passives_slow
      - ff, passives wcs, HBT bcs
      - 1.32 V, 85 C
-     - 15.84 dB
-     - 13.30 dB
-     - 6.48 dB
-     - 4.47 mW
-     - 64.7 degrees
+     - 15.87 dB
+     - 13.33 dB
+     - 6.47 dB
+     - 4.46 mW
+     - 62.7 degrees
+     - 0.4832 V
    * - passives_fast
      - ss, passives bcs, HBT wcs
      - 1.08 V, -20 C
-     - 8.86 dB
-     - 7.18 dB
+     - 8.89 dB
+     - 7.20 dB
      - 7.57 dB
      - 2.57 mW
-     - 68.1 degrees
+     - 65.7 degrees
+     - 0.1593 V
 
 8. Model
 ========
@@ -660,6 +838,16 @@ at slow_cold.
 
 9. Records from the model
 =========================
+
+The compression records below and the fitted values of section 8.2 were
+made by ``make compression`` on commit 0414325, and the duty-cycle record
+by ``make duty-cycle`` and committed in 17c1b30, both before R_E and R_C
+were redrawn and the switch and regulator were drawn, and were not made
+again. On the current blocks the transistor sweep at tt takes about five
+minutes a level, over an hour for its thirteen levels, and a run of it
+begun on commit 0fb712b was stopped after four. The model row of section 5
+comes from the current blocks, and S21 at 140 GHz has moved by 0.04 dB or
+less at every corner since those records.
 
 9.1 Compression
 ---------------
@@ -863,11 +1051,10 @@ The detector's parts are the kit's, sized as below.
 
 The table below gives the figures of ``signoff run signoff/pixel.toml``
 (SIGNOFF PASS) and ``signoff run signoff/lna_det.toml`` (SIGNOFF PASS) in
-the run of ``make test`` named in section 12, on commit 715b40c. The rows
-are the project's own, because the
-specification names the pixel as later work. Every figure comes from the
-extracted core and the extracted detector, with the switches, the feed
-regulator, the match networks and the bench circuits as schematics. The
+the clean clone of commit b9a4c60 named in section 12. The rows are the
+project's own, because the specification names the pixel as later work.
+Every figure comes from the extracted core, switches, feed regulator and
+detector, with the match networks and the bench circuits as schematics. The
 detector's input reflection comes from lna_det alone. The source drives
 rfin from 50 ohm, and the responsivity and NEP are referred to the power
 available at rfin.
@@ -887,29 +1074,29 @@ available at rfin.
      - -18.0 dB
    * - Responsivity at 140 GHz, to vid_d - vid_s
      - at least 100 kV/W
-     - 476 kV/W
-     - 237 kV/W
-     - 922 kV/W
+     - 479 kV/W
+     - 238 kV/W
+     - 932 kV/W
    * - NEP at 1 MHz
      - at most 0.6 pW/rtHz
-     - 0.163 pW/rtHz
-     - 0.335 pW/rtHz
-     - 0.083 pW/rtHz
+     - 0.162 pW/rtHz
+     - 0.334 pW/rtHz
+     - 0.082 pW/rtHz
    * - NEP at 1 kHz
      - reported
-     - 0.171 pW/rtHz
-     - 0.350 pW/rtHz
-     - 0.087 pW/rtHz
+     - 0.170 pW/rtHz
+     - 0.349 pW/rtHz
+     - 0.086 pW/rtHz
    * - Each video output against its settled drop, 100 ns after the enable edge
      - at most 2 %
-     - 0.006 %
-     - 0.043 %
-     - 0.003 %
+     - 0.005 %
+     - 0.026 %
+     - 0.002 %
    * - Supply current, disabled, at 85 C
      - at most 2 uA
      - 0.45 uA
      - 0.10 uA
-     - 1.83 uA
+     - 1.82 uA
    * - Bench iref_det against 50 uA x T / 300.15 K
      - within 1 %
      - 0.001 %
@@ -922,14 +1109,14 @@ available at rfin.
      - -0.10 %
    * - Macro transducer gain at 140 GHz into the extracted detector
      - reported
-     - 12.49 dB
-     - 9.06 dB
-     - 15.99 dB
+     - 12.51 dB
+     - 9.08 dB
+     - 16.03 dB
    * - Noise bandwidth of that gain, 1 to 300 GHz
      - reported
-     - 40.5 GHz
+     - 40.4 GHz
      - 43.5 GHz
-     - 37.1 GHz
+     - 37.0 GHz
    * - Pixel power, settled, both references counted
      - reported at tt
      - 3.59 mW
@@ -937,7 +1124,7 @@ available at rfin.
      -
    * - Offset vid_d - vid_s, sigma of 20 samples
      - reported at tt
-     - 78.9 mV
+     - 44.4 mV
      -
      -
 
@@ -946,16 +1133,17 @@ over the last 100 cycles of two 1.5 ns records, dark and lit at -45 dBm
 available, times the extracted R_L (10.0, 10.9 and 9.1 kohm). The transient
 starts from the enabled operating point, and the detector currents drift by
 under 1e-5 % over the dark record at every corner. At tt the lit record
-raises Q_S's current by 1.506 uA and Q_D's by 0.002 uA. The full video
+raises Q_S's current by 1.515 uA and Q_D's by 0.002 uA. The full video
 record of ``make pixel-video`` (doc/records/pixel_video.csv, tt, en rising
-with the source on) settles at 14.93 mV, or 472 kV/W, within 1 % of the
-bench.
+with the source on, made on commit 715b40c before the bias was re-centred
+and the switch and regulator were drawn, and not run again) settles at
+14.93 mV, or 472 kV/W, within 1.5 % of the bench.
 
 The offset is the mismatch of Q_S against Q_D, whose emitters carry no
-degeneration, through 10 kohm; its nominal value is -0.04 mV. At 16 % of
+degeneration, through 10 kohm; its nominal value is -0.04 mV. At 9 % of
 the 0.5 V drop across R_L it is large against the signal, so the readout
-must take out a dark frame. The disabled current at fast_hot has 0.17 uA of
-margin: the second lna_switch leaks 0.71 uA of it through iref_det, because
+must take out a dark frame. The disabled current at fast_hot has 0.18 uA of
+margin: the second lna_switch leaks about 0.7 uA of it through iref_det, because
 its series device is the macro's 1000 um switch (design notes, section
 7.12).
 
@@ -1027,19 +1215,19 @@ S-parameters, because ngspice has no periodic noise analysis.
      - slow_cold
      - fast_hot
    * - One
-     - 3.69 K
-     - 7.06 K
-     - 2.04 K
+     - 3.67 K
+     - 7.04 K
+     - 2.03 K
    * - Two
      - 0.32 K
-     - 1.20 K
+     - 1.19 K
      - 0.16 K
    * - Three
      - 0.16 K
-     - 0.25 K
+     - 0.24 K
      - 0.15 K
 
-With one macro the detector term dominates (3.69 K at tt against 0.13 K for
+With one macro the detector term dominates (3.67 K at tt against 0.13 K for
 the macro). With three, the macro's own noise sets the resolution.
 
 10.5 Layout
@@ -1061,7 +1249,7 @@ in LVS.
 --------------
 
 ``make crossings`` also runs the detect bench at the six crossings of
-section 7 (doc/crossings.csv, extracted core and detector), and records its
+section 7 (doc/crossings.csv, every drawn block extracted), and records its
 figures as measured. The table below gives them.
 
 .. list-table::
@@ -1072,32 +1260,32 @@ figures as measured. The table below gives them.
      - NEP at 1 MHz
      - NEP at 1 kHz
    * - ss, 1.32 V, -20 C
-     - 240 kV/W
-     - 0.332 pW/rtHz
-     - 0.347 pW/rtHz
+     - 241 kV/W
+     - 0.330 pW/rtHz
+     - 0.345 pW/rtHz
    * - ff, 1.08 V, 85 C
-     - 910 kV/W
+     - 920 kV/W
      - 0.083 pW/rtHz
-     - 0.088 pW/rtHz
+     - 0.087 pW/rtHz
    * - slow HBTs, 1.08 V, 85 C
-     - 68 kV/W
-     - 1.29 pW/rtHz
-     - 1.42 pW/rtHz
+     - 69 kV/W
+     - 1.278 pW/rtHz
+     - 1.402 pW/rtHz
    * - slow HBTs, 1.32 V, 85 C
      - 70 kV/W
-     - 1.26 pW/rtHz
-     - 1.39 pW/rtHz
+     - 1.252 pW/rtHz
+     - 1.374 pW/rtHz
    * - slow passives, ff, 1.32 V, 85 C
-     - 1345 kV/W
-     - 0.071 pW/rtHz
-     - 0.075 pW/rtHz
+     - 1357 kV/W
+     - 0.070 pW/rtHz
+     - 0.074 pW/rtHz
    * - fast passives, ss, 1.08 V, -20 C
-     - 155 kV/W
-     - 0.413 pW/rtHz
-     - 0.431 pW/rtHz
+     - 156 kV/W
+     - 0.411 pW/rtHz
+     - 0.429 pW/rtHz
 
 With slow HBTs at 85 C both pixel rows are missed and listed in section 11.
-The macro's S21 falls to 5.3 dB there, and the detector, whose collector
+The macro's S21 at 140 GHz falls to 5.35 dB there, and the detector, whose collector
 already sits 0.24 V below its base at 1.08 V, gives about 20 kV/W per watt
 delivered, so a larger R_L cannot make up the macro's gain.
 
@@ -1108,9 +1296,10 @@ The rows and rules below are not met. Each stands in signoff/pending with
 its best figure and its analysis, and the attempts on the macro's rows are
 recorded in doc/attempts/. gain_typ and
 s21_band are locked as out of reach, and signoff prints them as unmet and
-recorded so. The figures are transistor figures on the extracted core (and
-the extracted detector for the pixel's rows), from the run named in section
-5, from ``make mismatch`` and from ``make crossings``.
+recorded so. The figures are transistor figures on the extracted core,
+switch and feed regulator (and the extracted detector for the pixel's
+rows), from the run named in section 5, from ``make mismatch`` and from
+``make crossings`` (section 7).
 
 .. list-table::
    :header-rows: 1
@@ -1121,54 +1310,65 @@ the extracted detector for the pixel's rows), from the run named in section
      - Reason
    * - S21 at 140 GHz, typical (gain_typ)
      - at least 15 dB
-     - 12.45 dB at tt
-     - Five attempts on the networks, the stages and the drawing (doc/attempts/gain_1.rst to gain_5.rst). The drawn straps and about 4 fF on each base and collector, and four Q = 15 networks, hold it.
+     - 12.48 dB at tt
+     - Five attempts on the networks, the stages and the drawing (doc/attempts/gain_1.rst to gain_5.rst). The drawn straps and about 4 fF on each base and collector, and four Q = 15 networks, hold it. No realizable feedback element around stages 2 and 3 reaches 15 dB (doc/attempts/gain.rst, section 6).
    * - S21, least from 130 to 150 GHz (s21_band)
      - at least 12 dB
-     - 7.08 dB at slow_cold, 10.30 dB at tt
+     - 7.10 dB at slow_cold, 10.33 dB at tt
      - The slow_cold band edge holds 13.8 dB of stage gain against 6 to 8 dB of network loss (doc/attempts/gain.rst).
    * - vdd node less the iref pin with mismatch (own rule)
      - at least 0.15 V at mean less three sigma
-     - 0.136 V at slow_cold (200 samples)
-     - Set by the replica's vbe at -20 C against 1.08 V; four attempts on the switch, the emitter wiring and the reference (doc/attempts/iref_headroom.rst).
+     - 0.1446 V at slow_cold (200 samples); the nominal row holds at 0.158 V
+     - Set by the replica's vbe at -20 C against 1.08 V; five attempts on the switch, the emitter wiring, the reference and R_E (doc/attempts/iref_headroom.rst).
    * - S21, least from 130 to 150 GHz, at the crossings
      - at least 12 dB
-     - 3.75 dB with slow HBTs at 85 C and 1.08 V; missed at four of six crossings
+     - 3.80 dB with slow HBTs at 85 C and 1.08 V; missed at four of six crossings
      - The stages' own gain, as for s21_band (doc/attempts/gain.rst, section 4).
    * - Pixel responsivity at the crossings (own row)
      - at least 100 kV/W
-     - 68 kV/W with slow HBTs at 85 C and 1.08 V; missed at two of six crossings
-     - The macro's S21 falls to 5.3 dB there, and the detector is at its headroom (section 10.6).
+     - 69 kV/W with slow HBTs at 85 C and 1.08 V; missed at two of six crossings
+     - The macro's S21 at 140 GHz falls to 5.35 dB there, and the detector is at its headroom (section 10.6).
    * - Pixel NEP at 1 MHz at the crossings (own row)
      - at most 0.6 pW/rtHz
-     - 1.29 pW/rtHz with slow HBTs at 85 C and 1.08 V; missed at two of six crossings
+     - 1.28 pW/rtHz with slow HBTs at 85 C and 1.08 V; missed at two of six crossings
      - As for the responsivity.
 
 The noise figure with slow HBTs at 85 C and 1.08 V, listed before the
-regulated collector feed at 10.22 dB, now reads 9.76 dB and is met
+regulated collector feed at 10.22 dB, now reads 9.75 dB and is met
 (doc/attempts/crossing_noise.rst).
 
 12. Verification
 ================
 
 CI runs ``make test``: ``make gds`` and ``make model``, then ``signoff run``
-on signoff/lna.toml (kind models, every bench, the feed regulator's loop
-bench and the model bench at the three corners, a 20-sample mismatch run of
-the stage currents) and on
-signoff/lna_core.toml (kind analog: DRC, LVS, extraction and the core's power
-bench), on signoff/pixel.toml (kind models: the pixel's benches at the three
-corners, with the core and the detector extracted, and a 20-sample mismatch
-run of the video offset) and on signoff/lna_det.toml (kind analog: DRC, LVS,
-extraction and the detector's current bench), then ``make resolution`` and
-the project's own tests.
+on every configuration in signoff/, then ``make resolution`` and the
+project's own tests. signoff/lna.toml (kind models) runs every bench, the
+feed regulator's loop bench and the model bench at the three corners and a
+20-sample mismatch run of the stage currents, on the extracted core, switch
+and regulator. signoff/lna_core.toml, lna_switch.toml, lna_feed.toml and
+lna_det.toml (kind analog) run DRC, LVS and extraction of each drawn block
+and its own bench: the core's power, the switch's leakage and drop, the
+regulator's offset and the detector's current. signoff/pixel.toml (kind
+models) runs the pixel's benches at the three corners with every drawn
+block extracted, and a 20-sample mismatch run of the video offset.
 
-The figures of sections 5 and 10 come from one run of ``.ci/run``, which
-calls ``make test``, in a clean clone of commit 715b40c with an empty HOME.
-It took 8 minutes 7 seconds on 8 cores and ended with signoff/lna.toml
-SIGNOFF OPEN (every open row in signoff/pending), signoff/lna_core.toml,
-signoff/lna_det.toml and signoff/pixel.toml SIGNOFF PASS, and 257 tests
-passed. Each configuration plants faults that
-its checks must catch, as listed below.
+The figures of sections 5 and 10 come from ``signoff run`` on each
+configuration in signoff/, in a clean clone of commit b9a4c60 with make gds
+and make model built first (``-j 4`` for lna.toml, ``-j 2`` for the
+others). signoff/lna_core.toml, lna_switch.toml, lna_feed.toml,
+lna_det.toml and pixel.toml ended SIGNOFF PASS. signoff/lna.toml ended
+SIGNOFF FAIL: every failed row stood in signoff/pending, but its faults
+check failed on feed_miller_missing, whose rebuild the kit's PCell library
+refused while switch_width_slip's rebuild loaded it (design notes, section
+8.8). The other four faults were caught in that run. With each layout
+script in its own temporary folder, ``signoff run signoff/lna.toml --only
+faults -j 4`` was started on commit 4c96f22, and its fault copies failed
+their rows before it was stopped for time: feed_miller_missing gave a phase
+margin of 7.97 degrees at fast_hot, switch_width_slip an iref headroom of
+0.1326 V at slow_cold, base_inductor_slip an S11 of -3.94 dB at fast_hot
+and stub_length_slip a noise figure of 31.4 dB at slow_cold. The project's
+own tests were not part of these runs. Each configuration
+plants faults that its checks must catch, as listed below.
 
 .. list-table::
    :header-rows: 1
@@ -1177,11 +1377,14 @@ its checks must catch, as listed below.
      - Slip
      - Caught by
    * - switch_width_slip
-     - series switch 100 um instead of 1000 um
-     - iref_headroom at slow_cold
+     - series switch 100 um instead of 1000 um, in the schematic and in layout/lna_switch.py alike, redrawn by make -B build/gds/lna_switch.gds
+     - iref_headroom at slow_cold (signoff/lna.toml) and switch_drop_cold (signoff/lna_switch.toml)
    * - feed_miller_missing
-     - the feed regulator's compensation capacitor left out
+     - the feed regulator's compensation capacitor left out of the schematic and of layout/lna_feed.py, redrawn by make -B build/gds/lna_feed.gds
      - feed_phase_margin
+   * - base_inductor_slip
+     - the input network's base inductor 6.56 pH instead of 65.6 pH
+     - s11_band
    * - stub_length_slip
      - first interstage stub 7.47 pH instead of 74.7 pH; in a scratch run of the model bench on a patched copy (extracted core) the model's S21 at tt moves from 12.45 dB to -14.61 dB
      - nf_140

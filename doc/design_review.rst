@@ -20,7 +20,10 @@ was reviewed again on its bias, compression records and gain (section 8),
 and the regulated collector feed that followed was reviewed before it was
 adopted, by a reader who got only the specification and the changed plan
 (section 9). The plan for the pixel was reviewed with the bias repair
-(section 10). Each fault below
+(section 10). The regulated feed as built was reviewed with the gain lever
+left (section 11), then the plan for the drawn switch and regulator
+(section 12), and the re-centred bias before it was adopted (section 13).
+Each fault below
 keeps its failing case, its severity, the fix taken (or the reason for
 none) and the bench, row or run that covers it. A row named in the last
 column is a row of the sign-off configuration; "pending" means the part is
@@ -516,7 +519,137 @@ run signoff/lna_det.toml``, on the extracted core and detector.
      - detect starts from the settled enabled operating point, prints the drift over its dark record, and reads the mean collector currents of both detectors over the last 100 cycles of each of two 1.5 ns records, times the extracted R_L; the full video record is make pixel-video
      - row responsivity (about 55 s a corner); doc/records/pixel_video.csv
 
-11. Runs made for the reviews
+11. Review of the regulated feed as built
+==========================================
+
+The design as built with the collector feed regulator and the redrawn
+straps was reviewed by reading its netlists, benches and results and by
+single-bench runs on scratch copies (operating points at the three
+corners, a supply ramp with en high, en pulses of 2 to 20 ns, a 100 uA load
+step on vcc, 20 mismatch samples of the loop), and by a measurement of what
+reactive feedback around stages 2 and 3 could give. The table below lists
+the faults found and what covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 28 7 22 16
+
+   * - No.
+     - Fault
+     - Failing case
+     - Sev.
+     - Fix
+     - Covered by
+   * - J1
+     - The iref headroom row passed by less than a millivolt
+     - At slow_cold the bias bench read 0.1508 V against 0.15 V, with the route from the iref pin through the series switch to vb in no netlist; 1.3 ohm there made the row read 0.14999 V
+     - high
+     - R_E of every stage and the replica cut from 20 ohm to 6 ohm (section 13), the switch drawn with its route from the iref pin to vb and extracted, and 0.5 ohm kept in lna_top for the wire on to the core; the row reads 0.1582 V at slow_cold (attempt 5 of doc/attempts/iref_headroom.rst)
+     - row iref_headroom at every corner; make crossings
+   * - J2
+     - The documents named no run
+     - README section 2 and the datasheet's sections 5 and 8 gave their figures for a placeholder commit
+     - medium
+     - Every table names the commit and the command of the run that made it
+     - reading README and datasheet
+   * - J3
+     - mu was read where the DC blocks reflect everything
+     - The least mu from 1 to 300 GHz read 1.000036 to 1.000044 at every corner at the sweep's low end, where mu tends to 1 for any passive two-port
+     - low
+     - The locked rows stay; sp_on and sp_off also print mu_band_min, the least mu where both abs(S11) and abs(S22) are under 0.9, and its frequency, and the datasheet reports it as the stability margin
+     - sp_on and sp_off at every corner; tests/test_measures.py
+   * - J4
+     - No current-density check on the drawn core
+     - R_C's heads were one 0.86 um Cont bar each, three contacts, against 1.16 mA a stage at fast_hot and three sigma: 129 % of the kit's 0.3 mA a contact
+     - medium
+     - Every layout script prints its DC paths against the limits of the SG13G2 Process Specification, section 2.15, and stops the build when one is over; R_C is 2 um by 15.15 um rsil with six contacts a head (64 %)
+     - the tables of make gds (build/gds/\*.density)
+   * - J5
+     - Reactive feedback around stages 2 and 3 does not reach 15 dB with realizable elements
+     - Stage 2 in place has a MAG of 6.1 dB and a Gmax of 12.6 dB at 140 GHz at tt; the only embedding found over 15 dB needs an 857 pH base-collector inductor
+     - analysis
+     - None; the gain lock stands, with the project's own feedback analysis
+     - doc/attempts/gain.rst, section 6 (make feedback, doc/feedback.csv)
+
+12. Review of the plan for the drawn bias blocks
+================================================
+
+One reader reviewed the changed plan for the drawn switch and regulator,
+the views and the power mode against the specification and the project as
+built, with ngspice's source for the noise analysis. The faults that
+concern the drawn blocks are below. The two that concern the Touchstone
+views belong to the views, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 28 7 22 16
+
+   * - No.
+     - Fault
+     - Failing case
+     - Sev.
+     - Fix
+     - Covered by
+   * - K1
+     - The switch and regulator faults would stop reaching their rows once drawn
+     - With layout keys every bench simulates the extracted blocks, so a patch to the schematic alone either breaks LVS (a crash, no catch) or leaves iref_headroom and feed_phase_margin passing
+     - high
+     - Each patch changes the layout script and the schematic alike and names the make target that redraws its block as its build key; a base-inductor slip in the input network is the second circuit fault
+     - faults check of signoff/lna.toml, lna_switch.toml and lna_feed.toml
+   * - K2
+     - A sense tap drawn inside lna_feed would short the loop break
+     - A tap at the pass device's drain rail makes vs and vcc one net, so LVS fails and feed_phase_margin can no longer be measured
+     - high
+     - vs keeps its own wire and pin in layout/lna_feed.py, and lna_top makes the Kelvin tap at the core's vcc port
+     - lvs of signoff/lna_feed.toml; row feed_phase_margin
+   * - K3
+     - A power mode above 0.7 mA would break the headroom and the current density
+     - At slow_cold 0.85 mA at 27 C raises the iref pin by about 12 mV, and at fast_hot the stages would carry 1.36 mA at three sigma; even 0.7 mA gives 1.11 mA at three sigma, which the density tables had not counted
+     - medium
+     - The density tables take the stage current at fast_hot and three sigma from make mismatch; the power mode, not built yet, will go down from 0.7 mA only
+     - the tables of make gds
+
+13. Review of the re-centred bias
+=================================
+
+The change of J1 (R_E from 20 ohm to 6 ohm, a route budget in lna_top, the
+density tables) was reviewed before it was adopted by one reader who got
+only the specification and the changed plan. The reader ran the bias,
+wake, sp_on, noise and kick benches on scratch copies of the extracted core
+with 20 ohm and 6 ohm, 200-sample bias runs at slow_cold and fast_hot and
+20-sample wake runs at tt, on the same seeds. The table below lists the
+faults found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 28 7 22 16
+
+   * - No.
+     - Fault
+     - Failing case
+     - Sev.
+     - Fix
+     - Covered by
+   * - L1
+     - R_C's contacts could not carry a stage at three sigma
+     - The same case as J4: 1.126 mA in the worst of 200 samples at fast_hot is 125 % of the contact limit, and even the nominal 0.82 mA is 91 %
+     - medium
+     - R_C 2 um by 15.15 um (J4)
+     - the core's density table
+   * - L2
+     - Removing the route budget would leave the wire between the switch and the core in no netlist
+     - lna_top is never drawn, and 4.6 ohm between the switch's vb pin and the core's vb port would use up the 2.7 mV of margin over 0.155 V
+     - low
+     - lna_top keeps 0.5 ohm for that wire, and the switch's extraction covers the rest of the route
+     - row iref_headroom
+   * - L3
+     - The power spread at two sigma was judged on 20 samples
+     - On the same seeds 20 wake samples at tt gave a mean plus two sigma of 4.11 mW with 6 ohm, against 3.84 mW estimated from 200 bias samples before the change and 3.90 mW after
+     - low
+     - make mismatch takes 200 samples of the settled power at tt, and the datasheet states their mean plus two sigma and the count over 4 mW
+     - make mismatch (doc/mismatch.csv)
+
+14. Runs made for the reviews
 =============================
 
 The stage-gain table (doc/stage_gain.csv, from ``make stage-gain``, schematic)

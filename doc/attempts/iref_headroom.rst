@@ -8,23 +8,25 @@ iref headroom with mismatch: attempts
 The project's own row iref_headroom asks that the vdd node stands at least
 0.15 V above the iref pin, so that a reference source on the macro's vdd
 stays in saturation, and the rule with mismatch asks it of mean less three
-sigma over 200 fixed-seed samples at slow_cold. The nominal row is met at
-every corner, least at slow_cold (0.151 V). With mismatch the rule is
-missed: ``make mismatch`` (200 samples, extracted core, the switch, the feed
-regulator and the match cells as schematics) gives a mean of 0.1506 V and a
-sigma of 5.0 mV at slow_cold, so mean less three sigma is 0.136 V, and the
-least sample is 0.137 V. That figure stands in signoff/pending.
+sigma over 200 fixed-seed samples at slow_cold. After attempt 5 the nominal
+row reads 0.158 V at slow_cold with the core, the switch and its route and
+the feed regulator extracted, and 0.159 V or more at every crossing (``make
+crossings``). With mismatch the rule is still missed: ``make mismatch``
+(200 samples, the same netlists) gives a mean of 0.1585 V and a sigma of
+4.6 mV at slow_cold, so mean less three sigma is 0.1446 V, and the least
+sample is 0.1456 V. That figure stands in signoff/pending.
 
 Attempts 1 to 3 below were made while the bench reference delivered 7 %
 less than the specified current at slow_cold (550 uA against 590 uA), which
 left the replica's vbe about 2 mV lower and the headroom correspondingly
-higher. Attempt 4 was made with the specified current.
+higher. Attempts 4 and 5 were made with the specified current.
 
 2. Analysis
 ===========
 
 The iref pin sits one replica vbe above vss, plus the replica's drops and
-the series switch, as below for slow_cold with the specified current.
+the series switch, as below for slow_cold with the specified current and
+R_E at 20 ohm, as it stood before attempt 5.
 
 .. list-table::
    :header-rows: 1
@@ -41,9 +43,9 @@ the series switch, as below for slow_cold with the specified current.
      - about 3 mV
 
 The supply is 1.08 V less the bench grid's 3 mV. The replica's drops are
-copied in every stage and set their currents, so only the series switch,
-the replica's emitter wiring and the base current's drop across the R_B copy
-can give headroom without moving the stage currents. The spread with
+copied in every stage and set their currents, so R_E and R_B give headroom
+without moving the stage currents only when every copy changes alike, and
+the series switch and the route give it alone. The spread with
 mismatch comes from the replica (the kit draws every npn13G2 area with a
 10 % sigma, about 2.2 mV of vbe at -20 C) and from the copies of R_B and
 R_E, 5.0 mV in all. Mean less three sigma needs a mean of 0.165 V, 14 mV
@@ -99,10 +101,52 @@ mismatch. Together with the switch, which has at most 3 mV left, these
 reach about 0.159 V nominal, still 6 mV short of the 0.165 V that three
 sigma needs. Neither was kept.
 
-7. What the reference source needs
+7. Attempt 5: R_E of 6 ohm, the switch drawn and its route extracted
+====================================================================
+
+The plan asks for at least 0.155 V at slow_cold with the route from the iref
+pin to vb in. The levers were priced on scratch copies of the schematic core
+with a 1.5 ohm route (``signoff sim signoff/lna.toml bias --corner
+slow_cold --schematic``, and noise and sp_on at tt), as below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lever
+     - Headroom at slow_cold
+     - Cost at tt
+   * - R_B and its copy halved (2.5 kohm)
+     - +2.5 mV
+     - 0.24 dB of S21, 0.11 dB of noise figure
+   * - R_E and its copy at 15 ohm
+     - +3.0 mV
+     - stage-current mismatch
+   * - R_E at 10 ohm
+     - +5.8 mV
+     - stage-current mismatch
+   * - R_E at 6 ohm
+     - +7.9 mV
+     - 0.04 dB of S21, 0.007 dB of noise figure, about a sixth more stage-current mismatch
+   * - Series switch four times as wide
+     - +4 mV (attempt 2)
+     - four times the leakage, which the pixel's two switches cannot carry
+
+R_E of every stage and of the replica became rsil 2 um by 0.5 um (6.2 ohm at
+tt on the kit's model, its least length) and R_B was kept, because it costs
+gain. The switch was drawn (layout/lna_switch.py) with its route from the
+iref pin to vb, extracted at 0.26 ohm, and lna_top keeps 0.5 ohm for the
+wire from the switch to the core. ``signoff sim signoff/lna.toml bias
+--corner slow_cold`` on the extracted core, switch and regulator reads
+0.1582 V, 8.2 mV above the row and 3.2 mV above the plan's 0.155 V. The
+switch alone drops 3.43 mV at 590 uA there (row switch_drop_cold of
+signoff/lna_switch.toml).
+
+8. What the reference source needs
 ==================================
 
-With mismatch the iref pin can stand 0.137 V below the vdd node at
+With mismatch the iref pin can stand 0.1456 V below the vdd node at
 slow_cold (least of 200 samples), and the datasheet's pin table asks the
-reference source for 0.135 V of headroom. The bench reference delivers
+reference source for 0.145 V of headroom. The bench reference delivers
 586.7 uA to 593.9 uA over the same samples, against 590.4 uA specified.
+Mean less three sigma would need about 5.4 mV more, which only another bias
+scheme or a lower R_E with more stage-current mismatch could give.
