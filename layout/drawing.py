@@ -117,6 +117,11 @@ def bar_contacts(length):
     return fit(length, 0.16, 0.18)
 
 
+def um(value):
+    """A PCell length in um, as the kit's PCells take it."""
+    return f"{value:g}u"
+
+
 def snap(value):
     return round(value / GRID) * GRID
 

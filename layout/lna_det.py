@@ -10,8 +10,8 @@ import sys
 import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from drawing import (BASE_BAR, BASE_M2, BASE_PAD, COLL_M2, COLL_PAD, CUT_OHM, EMITTER, ENCLOSURE, METALS,  # noqa: E402
-                     IREF_MA, PDK_ROOT, RING_OUT, Drawing, bar_contacts, new_layout, write_outputs)
+from drawing import (BASE_BAR, BASE_M2, BASE_PAD, COLL_M2, COLL_PAD, CUT_OHM, EMITTER, METALS,  # noqa: E402
+                     IREF_MA, PDK_ROOT, RING_OUT, Drawing, bar_contacts, new_layout, um, write_outputs)
 from wiring import read_stack, wiring_ff  # noqa: E402
 
 # ------------------------------------------------------------------------------
@@ -81,19 +81,6 @@ def column_x(index):
     return X_FIRST + PITCH * index
 
 
-def um(value):
-    return f"{value:g}u"
-
-
-def filled(low, high, x1, y1, x2, y2):
-    """One box on every metal from low to high, with every cut level filled."""
-    for level in range(low, high + 1):
-        metal(level, x1, y1, x2, y2)
-    for level in range(low, high):
-        inset = max(ENCLOSURE[level])
-        vias(level, x1 + inset, y1 + inset, x2 - inset, y2 - inset)
-
-
 # ------------------------------------------------------------------------------
 # Kit cells
 # ------------------------------------------------------------------------------
@@ -133,7 +120,7 @@ for role, xc in hbt_x.items():
 # collectors: vid_s and vid_d up to Metal3, vbd on to Metal4
 coll = {role: (hbt_x[role] + COLL_M2[0], Y_Q + COLL_M2[1], hbt_x[role] + COLL_M2[2], Y_Q + COLL_M2[3]) for role in hbt_x}
 for role, high in (("signal", 3), ("replica", 4), ("dark", 3)):
-    filled(2, high, *coll[role])
+    pad_stack(coll[role], 2, high)
 
 # ------------------------------------------------------------------------------
 # Input: base of Q_S up to TopMetal2 and along it to the edge
@@ -212,7 +199,7 @@ rx1, _, rx2, ry2 = coll["replica"]
 metal(2, fx1, fy1, rx2, fy2)
 field = (fx1, fy1 - VBD_FIELD, rx2, fy1)
 metal(4, rx1, field[1], rx2, ry2)
-filled(2, 5, *field)
+pad_stack(field, 2, 5)
 
 cbd_w, cbd_l = SIZE["C_BD"]
 cbd_top = field[1] - 0.6          # MIM top; its plate's Metal5 margin meets the field
@@ -243,7 +230,7 @@ for role, (jog, line) in lines.items():
     metal(3, min(cx1, line[0]), jog[0], max(cx2, line[1]), jog[1])
     metal(3, line[0], ty1, line[1], jog[1])
     metal(3, tab_x[0], ty1, line[1], ty2)
-    filled(3, 5, tab_x[0], ty1, tab_x[1], ty2)
+    pad_stack((tab_x[0], ty1, tab_x[1], ty2), 3, 5)
 
 # loads: heads to the lines, feet to vdd
 ux1, uy1, ux2, uy2 = rl_pads["signal"][0]

@@ -9,7 +9,7 @@ import sys
 from statistics import median
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from drawing import (CONT, CUT_NAMES, METAL_NAMES, STAGE_MA, VIAS, Drawing, new_layout, snap,  # noqa: E402
+from drawing import (CONT, CUT_NAMES, METAL_NAMES, STAGE_MA, VIAS, Drawing, new_layout, snap, um,  # noqa: E402
                      write_outputs)
 
 ACTIV = (1, 0)
@@ -74,10 +74,6 @@ layout, top = new_layout("lna_feed")
 pen = Drawing(layout, top)
 box, metal, vias, stack, label, place = pen.box, pen.metal, pen.vias, pen.stack, pen.label, pen.place
 CELLS = {}
-
-
-def um(value):
-    return f"{value:g}u"
 
 
 def pcell(name, **params):

@@ -10,8 +10,7 @@ import sys
 import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from drawing import (CONT, CUT_OHM, ENCLOSURE, IREF_MA, SHEET_OHM, Drawing, new_layout,  # noqa: E402
-                     write_outputs)
+from drawing import (CONT, CUT_OHM, IREF_MA, SHEET_OHM, Drawing, new_layout, um, write_outputs)  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Sizes
@@ -70,16 +69,12 @@ PULL_ROW  = 1.6                   # pull-down's Metal1 rows, widened away from i
 PULL_MA   = 1.4
 
 
-def um(value):
-    return f"{value:g}u"
-
-
 # ------------------------------------------------------------------------------
 # Drawing helpers
 # ------------------------------------------------------------------------------
 layout, top = new_layout("lna_switch")
 pen = Drawing(layout, top)
-metal, vias, box, label, pcell = pen.metal, pen.vias, pen.box, pen.label, pen.pcell
+metal, vias, box, label, pcell, pad_stack = pen.metal, pen.vias, pen.box, pen.label, pen.pcell, pen.pad_stack
 
 
 def device(name, key):
@@ -147,14 +142,6 @@ def gate_pad(x1, x2, y1, y2, pad_y):
     contacts(px1 + 0.07, pad_y[0] + 0.07, px2 - 0.07, pad_y[1] - 0.07)
 
 
-def filled(low, high, x1, y1, x2, y2):
-    """One box on every metal from low to high, every cut level filled."""
-    for level in range(low, high + 1):
-        metal(level, x1, y1, x2, y2)
-    return {level: vias(level, x1 + max(ENCLOSURE[level]), y1 + max(ENCLOSURE[level]),
-                        x2 - max(ENCLOSURE[level]), y2 - max(ENCLOSURE[level])) for level in range(low, high)}
-
-
 # ------------------------------------------------------------------------------
 # Kit devices
 # ------------------------------------------------------------------------------
@@ -214,12 +201,12 @@ contacts(gate_spans[0][0] + 0.07, ENB_Y[0] + 0.07, gate_spans[-1][1] - 0.07, ENB
 
 # plates: Metal2 to Metal5 over each half, the top metals wider apart
 plate_x = (ARRAY_X - 0.2, array_right + 0.2)
-iref_cuts = filled(2, 5, plate_x[0], middle + PLATE_GAP, plate_x[1], cell_top)
-vb_cuts   = filled(2, 5, plate_x[0], BOTTOM, plate_x[1], middle - PLATE_GAP)
+iref_cuts = pad_stack((plate_x[0], middle + PLATE_GAP, plate_x[1], cell_top), 2, 5)
+vb_cuts   = pad_stack((plate_x[0], BOTTOM, plate_x[1], middle - PLATE_GAP), 2, 5)
 metal(6, plate_x[0], middle + TM1_GAP, plate_x[1], cell_top)
 metal(6, plate_x[0], BOTTOM, plate_x[1], middle - TM1_GAP)
-iref_cuts.update(filled(6, 7, plate_x[0], middle + TM2_GAP, plate_x[1], cell_top))
-vb_cuts.update(filled(6, 7, plate_x[0], BOTTOM, plate_x[1], middle - TM2_GAP))
+iref_cuts.update(pad_stack((plate_x[0], middle + TM2_GAP, plate_x[1], cell_top), 6, 7))
+vb_cuts.update(pad_stack((plate_x[0], BOTTOM, plate_x[1], middle - TM2_GAP), 6, 7))
 iref_cuts[5] = vias(5, plate_x[0] + 0.42, middle + TM1_GAP + 0.42, plate_x[1] - 0.42, cell_top - 0.42)
 vb_cuts[5]   = vias(5, plate_x[0] + 0.42, BOTTOM + 0.42, plate_x[1] - 0.42, middle - TM1_GAP - 0.42)
 iref_cuts[1], vb_cuts[1] = via1_cuts["iref"], via1_cuts["vb"]
