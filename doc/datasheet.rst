@@ -76,9 +76,11 @@ The macro has the pins below. Voltages are with respect to vss.
 The iref pin sits at vb, the replica's collector, plus the drop of the
 series switch and of the route to vb, 0.88 V at tt and 0.92 V at slow_cold
 (bias bench of the run named in section 5, extracted blocks). With mismatch
-it can stand 0.1456 V below the vdd node at slow_cold (least of 200
-samples, section 7), so the reference source must deliver its current with
-0.145 V of headroom at 1.08 V. The source must be powered from the macro's vdd and must never
+the pin stands on average 0.1585 V below the vdd node at slow_cold, with a
+sigma of 4.6 mV over 200 samples (section 7), and some parts stand lower
+than the least of those samples, so a reference source that holds its
+current only down to 0.145 V of headroom starves some parts at 1.08 V and
+-20 C. The source must be powered from the macro's vdd and must never
 drive the pin above it. When the macro is disabled the pin rises to vdd,
 and the source must then stop without harm.
 
@@ -620,7 +622,10 @@ them, as it does at slow_cold and tt, and is listed in section 11. Every
 other bounded figure (S11, noise figure, mu, wake, disabled current, iref
 headroom, reference current, base-collector window, feed regulator phase
 margin, kick) holds at every crossing. The iref headroom is least at
-passives_fast, 0.1593 V.
+passives_fast, 0.1593 V. These are figures of the nominal part; with
+mismatch, S11 with ff, best-case passives and HBTs at 1.32 V and -20 C, and
+the noise figure with ss, worst-case passives and HBTs at 1.08 V and 85 C,
+are worse than their limits in some samples.
 
 .. list-table::
    :header-rows: 1
@@ -1122,9 +1127,9 @@ available at rfin.
      - 3.59 mW
      -
      -
-   * - Offset vid_d - vid_s, sigma of 20 samples
+   * - Offset vid_d - vid_s, sigma
      - reported at tt
-     - 44.4 mV
+     - 44.4 mV over the first 20 samples, which understates the spread of larger sample sets
      -
      -
 
@@ -1139,10 +1144,12 @@ with the source on, made on commit 715b40c before the bias was re-centred
 and the switch and regulator were drawn, and not run again) settles at
 14.93 mV, or 472 kV/W, within 1.5 % of the bench.
 
-The offset is the mismatch of Q_S against Q_D, whose emitters carry no
-degeneration, through 10 kohm; its nominal value is -0.04 mV. At 9 % of
-the 0.5 V drop across R_L it is large against the signal, so the readout
-must take out a dark frame. The disabled current at fast_hot has 0.18 uA of
+The offset is the mismatch of Q_S against Q_D, each a single unit whose
+emitter carries no degeneration, through 10 kohm; its nominal value is
+-0.04 mV. The sigma in the table comes from 20 samples, which understate
+the spread of larger sample sets, so it sets no offset range for the
+readout. The offset is large against the signal, so the readout must take
+out a dark frame. The disabled current at fast_hot has 0.18 uA of
 margin: the second lna_switch leaks about 0.7 uA of it through iref_det, because
 its series device is the macro's 1000 um switch (design notes, section
 7.12).

@@ -111,8 +111,10 @@ but ``make mismatch`` reads a least of 0.142 V over 20 samples at slow_cold,
 with a mean of 0.151 V. The replica and the stages carry the same cuts, so
 the stage currents are not moved. A series switch four times as wide gains
 4 mV and leaks 1.47 uA at fast_hot and 85 C, so it was not kept
-(doc/attempts/iref_headroom.rst). The datasheet's pin table states the
-headroom that the reference source needs with mismatch.
+(doc/attempts/iref_headroom.rst). The datasheet's text under the pin table
+gives the headroom's mean and sigma with mismatch, and says that some parts
+stand lower than the least sample, so the least sample is no bound for the
+reference source.
 
 1.10 Base-collector voltage following the supply
 ------------------------------------------------
