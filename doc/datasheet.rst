@@ -1146,10 +1146,8 @@ and the switch and regulator were drawn, and not run again) settles at
 
 The offset is the mismatch of Q_S against Q_D, each a single unit whose
 emitter carries no degeneration, through 10 kohm; its nominal value is
--0.04 mV. The sigma in the table comes from 20 samples, which understate
-the spread of larger sample sets, so it sets no offset range for the
-readout. The offset is large against the signal, so the readout must take
-out a dark frame. The disabled current at fast_hot has 0.18 uA of
+-0.04 mV. It is large against the signal, so the readout must take out a
+dark frame. The disabled current at fast_hot has 0.18 uA of
 margin: the second lna_switch leaks about 0.7 uA of it through iref_det, because
 its series device is the macro's 1000 um switch (design notes, section
 7.12).

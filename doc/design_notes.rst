@@ -112,9 +112,7 @@ with a mean of 0.151 V. The replica and the stages carry the same cuts, so
 the stage currents are not moved. A series switch four times as wide gains
 4 mV and leaks 1.47 uA at fast_hot and 85 C, so it was not kept
 (doc/attempts/iref_headroom.rst). The datasheet's text under the pin table
-gives the headroom's mean and sigma with mismatch, and says that some parts
-stand lower than the least sample, so the least sample is no bound for the
-reference source.
+states what the headroom with mismatch asks of the reference source.
 
 1.10 Base-collector voltage following the supply
 ------------------------------------------------

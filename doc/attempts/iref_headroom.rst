@@ -145,10 +145,9 @@ signoff/lna_switch.toml).
 ==================================
 
 With mismatch the iref pin stands on average 0.1585 V below the vdd node
-at slow_cold, with a sigma of 4.6 mV over 200 samples, and some parts stand
-lower than the least of them (0.1456 V); the datasheet's text under the pin
-table says so and takes no headroom for the reference source from that least
-sample. The bench reference delivers 586.7 uA to 593.9 uA over the same
+at slow_cold, with a sigma of 4.6 mV and a least of 0.1456 V over 200
+samples; the datasheet's text under the pin table states what this asks of
+the reference source. The bench reference delivers 586.7 uA to 593.9 uA over the same
 samples, against 590.4 uA specified.
 Mean less three sigma would need about 5.4 mV more, which only another bias
 scheme or a lower R_E with more stage-current mismatch could give.

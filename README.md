@@ -61,7 +61,7 @@ where both are recorded as out of reach.
 | Supply current, disabled, 85 C | at most 2 uA | 0.27 uA | 0.07 uA | 1.09 uA | met |
 | Model S21 at 140 GHz against transistors | within 0.5 dB | 0.003 dB | 0.000 dB | 0.002 dB | met (model) |
 | S21 at 140 GHz, stretch | at least 15 dB | 12.48 dB | 9.04 dB | 16.01 dB | missed (stretch) |
-| Noise figure at 140 GHz, stretch | at most 8 dB | 6.92 dB | 7.36 dB | 6.60 dB | missed (stretch): 9.75 dB with slow HBTs at 85 C, 1.08 V and 1.32 V (`make crossings`, datasheet section 7), also missed with ss and worst-case passives and HBTs at 1.08 V and 85 C; met at tt, slow_cold and fast_hot |
+| Noise figure at 140 GHz, stretch | at most 8 dB | 6.92 dB | 7.36 dB | 6.60 dB | missed (stretch): 9.75 dB with slow HBTs at 85 C, 1.08 V and 1.32 V (`make crossings` on e5e209f, extracted blocks, datasheet section 7), also missed with ss and worst-case passives and HBTs at 1.08 V and 85 C; met at tt, slow_cold and fast_hot |
 
 The project's own rows are met at every corner: the iref headroom is
 0.158 V at slow_cold with the switch's route extracted, every
