@@ -21,9 +21,9 @@ xbody    rfin  rfout vdd   vss   iref  en    vcc   vcc   lna_top_open  fq={fq}
 .param rbstrap  = 2.48     $ cuts and metal from the base bar to its port
 .param rcstrap  = 2.43     $ the same for the collector bar
 .param lepath  = 4.54p    $ emitter down to the C_E plate and up its neck to the e port
-.param lvc1    = 81.6p    $ vc1 strip down to C_C1, returned in the vss plane
-.param lvc2    = 85.6p    $ the same for vc2
-.param lvc3    = 55.3p    $ the same for vc3, nearer the plane's last finger
+.param lvc1    = 84.2p    $ vc1 strip down to C_C1, returned in the vss plane
+.param lvc2    = 87.7p    $ the same for vc2
+.param lvc3    = 56.3p    $ the same for vc3, nearer the plane's last finger
 
 xswitch  en    iref  vbs   vdd   vss   lna_switch
 xfeed    en    vb    vs    vcc   vdd   vss   lna_feed

@@ -401,10 +401,21 @@ e end of R_E open.
 4.7 TopMetal2 rules
 -------------------
 
-TopMetal2 wider than 30 um must be slit, and two TopMetal2 lines more than
-2.5 um wide with over 50 um of parallel run must be 5 um apart. The vss plane
-is therefore a comb of 13 um fingers joined along the top of the second band,
-and its finger beside the vc3 strip keeps 5 um from it.
+TopMetal2 wider than 30 um must be slit, and two TopMetal2 lines with over
+50 um of parallel run, at least one of them wider than 5 um, must be 5 um
+apart (TM2.bR). The vss plane is therefore a comb of 11 um fingers, 5 um
+apart, joined along the top of the second band, and its finger beside the
+vc3 strip keeps 5 um from it. That finger covers only the right half of the
+C_D strip behind the last dummy, so the strip's TopVia2 column runs down the
+finger's middle, with every cut 0.5 um inside TopMetal2 (TV2.d).
+
+Failure: the fingers were first 13 um wide with 3 um slots (6 slots against
+TM2.bR), and that column ran across the finger's edge, half of each cut
+outside TopMetal2 (44 cuts against TV2.d). The sign-off run's DRC passed
+both, as did the kit's deck run alone on that drawing (run_drc.py, deep and
+flat); they were reported on commit dc1b0fe from outside. The narrower fingers lengthen
+the vc loops (section 5.1) by 1 to 3 pH, and lna_top carries the new
+figures.
 
 4.8 Via arrays
 --------------
@@ -419,7 +430,7 @@ script widens the spacing in one direction only and snaps the array's origin.
 The stubs' RF short was first C_C, at the far end of a 105 um in-core strip
 from each vc port, and each stub was held at least as long as that strip at
 0.4 pH per um (42 pH). With its return in the vss plane 24 to 56 um away the
-strip is a loop of 55 to 86 pH (section 5.1), more than some of the fitted
+strip is a loop of 56 to 88 pH (section 5.1), more than some of the fitted
 stubs, and the three stubs shared one ground return through the plane.
 Each stub now ends in its own RF short (cap_cmim) in its match cell,
 grounded with the network. The strip and C_C carry only the feed, lna_top
@@ -831,6 +842,9 @@ coupled 0.4 fF to the input, and R_T's copies 0.4 um from R_T coupled
 bodies set 1 um apart, which took the extracted input wiring from 3.60 fF to
 3.17 fF. The first extraction named Q_D and Q_RD X10 and X11, which broke
 every probe of their currents, so the script keeps the schematic's names.
+The vss finger first ended 0.29 um short of the last row of cuts on the
+lowest C_L plate (4 cuts against TV2.d, which the sign-off run's DRC passed);
+it now reaches down to that plate's edge.
 
 7.11 A layout script that failed silently
 -----------------------------------------

@@ -284,7 +284,7 @@ drawn paths carried in lna_top.
      - The in-core vc strip is far more than the 42 pH allowed for it
      - With its return in the vss plane 24 to 56 um away, the strip's loop is 80 to 110 pH, not 0.4 pH per um; the fitted stubs (66 to 73 pH) are shorter than the strip alone, so they cannot be built, and 48 to 75 pH more in one stub cut a two-stage slice by 1.7 to 2.6 dB
      - high
-     - Each stub ends in its own RF short (cap_cmim, wdec) in its match cell, grounded with the network. The strip and C_C carry only the feed: lna_top holds each strip at its loop inductance (55 to 86 pH, printed by the layout script), and an 18 ohm rsil in the match cell damps the feed's resonance near 25 GHz. R_C is 490 ohm, so the feed still drops 0.36 V.
+     - Each stub ends in its own RF short (cap_cmim, wdec) in its match cell, grounded with the network. The strip and C_C carry only the feed: lna_top holds each strip at its loop inductance (56 to 88 pH, printed by the layout script), and an 18 ohm rsil in the match cell damps the feed's resonance near 25 GHz. R_C is 490 ohm, so the feed still drops 0.36 V.
      - sp_on and sp_off (mu from 1 to 300 GHz) and kick at every corner; tests/test_drawn_paths.py (lvc1 to lvc3)
    * - E2
      - Every RF bypass returned through one shared vss path

@@ -48,7 +48,7 @@ VCC_RAIL = (RC_Y0 - 4.0, RC_Y0 - 1.0)   # TopMetal2, R_C feet
 VDD_RAIL = (VCC_RAIL[0] - 8.0, VCC_RAIL[0] - 5.0)   # TopMetal2, 5 um under the vcc rail
 HANDOVER = BAND2 + 3.2                  # vc feeds step down from TopMetal2 to TopMetal1
 VC_STRIP = 3.0                          # half width of a vc strip below the ports
-PLANE_W  = 13.0                         # vss plane fingers, under the 30 um slit width
+PLANE_W  = 11.0                         # vss plane fingers, 5 um apart (TM2.bR) and under the 30 um slit width
 
 # Straps: Metal2 from each pad over a link to a landing of Metal2 to Metal5,
 # TopMetal1 over the landing and under the TopMetal2 port.  Every strap metal
@@ -225,7 +225,7 @@ def strip(x, band):
 
 
 def plate_to_plane(x, top, bottom):
-    """TopVia2 down the middle of a bypass strip's top plate, inside the plane."""
+    """A column of TopVia2 at x, from a bypass strip's top plate up to the plane."""
     vias(6, x - 0.45, bottom + 1.5, x + 0.45, top - 1.1)
 
 
@@ -339,8 +339,10 @@ metal(1, x_last - 0.5, Y_Q + RING_OUT[3], x_last + 0.5, PAD_Y)
 stack(x_last, PAD_Y, 1, 7)
 for x in stages + [x_first, x_last]:
     plate_to_plane(x, min(BAND2, plane_top), band2_bottom)
-for x in (x_first, x_last):
-    plate_to_plane(x, BAND1, BAND1 - CAP_L)
+# The C_D strip behind the last dummy lies half under the right finger, so
+# its column runs down the middle of that finger.
+plate_to_plane(x_first, BAND1, BAND1 - CAP_L)
+plate_to_plane((right_finger + x_last + half) / 2, BAND1, BAND1 - CAP_L)
 plate_to_plane(x_replica, BAND1B, BAND1B - CAP_L)
 
 # ------------------------------------------------------------------------------

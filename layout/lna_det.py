@@ -251,9 +251,10 @@ for role, line in (("vid_s", VID_S_X), ("vid_d", vid_d_x)):
 vx, vy = VSS_AT
 metal(1, vx - 0.5, vy, vx + 0.5, RING_Y[0])
 stack(vx, vy, 1, 7)
-cells_bottom = cl_top["dark"] - cl_l
-metal(7, VSS_FINGER[0], cells_bottom + 1.0, VSS_FINGER[1], vy + 1.0)
 plates = [top_plate(cbd_cell, cbd_left, cbd_top - cbd_l)] + [top_plate(cl_cell, cl_left, y - cl_l) for y in cl_top.values()]
+# down to the lowest plate's edge, so that its last row of cuts lies 0.5 um
+# inside the finger too (TV2.d)
+metal(7, VSS_FINGER[0], min(plate[1] for plate in plates), VSS_FINGER[1], vy + 1.0)
 for px1, py1, px2, py2 in plates:
     vias(6, max(px1, VSS_FINGER[0]) + 0.5, py1 + 0.5, min(px2, VSS_FINGER[1]) - 0.5, py2 - 0.5)
 
