@@ -413,9 +413,9 @@ Failure: the fingers were first 13 um wide with 3 um slots (6 slots against
 TM2.bR), and that column ran across the finger's edge, half of each cut
 outside TopMetal2 (44 cuts against TV2.d). The sign-off run's DRC passed
 both, as did the kit's deck run alone on that drawing (run_drc.py, deep and
-flat); they were reported on commit dc1b0fe from outside. The narrower fingers lengthen
-the vc loops (section 5.1) by 1 to 3 pH, and lna_top carries the new
-figures.
+flat); they were reported on commit dc1b0fe from outside. The narrower
+fingers lengthen the vc loops by 1 to 3 pH, to 84.19, 87.65 and 56.28 pH
+(``make gds`` on e13aced, drawn geometry), and lna_top carries them.
 
 4.8 Via arrays
 --------------

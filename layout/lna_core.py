@@ -333,6 +333,7 @@ metal(7, x_replica - half, plane_top, x_replica + half, min(E_VIAS[-1] - 0.95, P
 # kept 5 um off the vc3 strip along their long parallel run, up to a second
 # vss pad over the last dummy
 right_finger = stages[-1] + PORT_X["vc"] + VC_STRIP + 5.0
+right_middle = (right_finger + x_last + half) / 2
 metal(7, right_finger, plane_top, x_last + half, PAD_Y)
 metal(7, x_last - 1.0, -2.0, x_last + half, 0.0)
 metal(1, x_last - 0.5, Y_Q + RING_OUT[3], x_last + 0.5, PAD_Y)
@@ -342,7 +343,7 @@ for x in stages + [x_first, x_last]:
 # The C_D strip behind the last dummy lies half under the right finger, so
 # its column runs down the middle of that finger.
 plate_to_plane(x_first, BAND1, BAND1 - CAP_L)
-plate_to_plane((right_finger + x_last + half) / 2, BAND1, BAND1 - CAP_L)
+plate_to_plane(right_middle, BAND1, BAND1 - CAP_L)
 plate_to_plane(x_replica, BAND1B, BAND1B - CAP_L)
 
 # ------------------------------------------------------------------------------
@@ -512,7 +513,7 @@ def port_strap_ph(bar, pad, pad_m2, link, land, top1, port_x, cuts):
 def vc_loop_ph(vc):
     """A vc strip down to C_C, returned up the nearest finger of the vss plane."""
     length = -HANDOVER
-    fingers = [x_first, x_replica, (right_finger + x_last + PLANE_W / 2) / 2]
+    fingers = [x_first, x_replica, right_middle]
     distance = min(abs(vc - finger) for finger in fingers)
     strip = bar_ph(length, 2 * VC_STRIP, 3.0)
     finger = bar_ph(length, PLANE_W, 3.0)
